@@ -1,0 +1,23 @@
+# Fulrest build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SEQ_BUILD := build/seq
+SEQ_PORTS := CLK EN PD_N RST FAST READY
+
+.PHONY: all seq $(SEQ_BUILD)/fulrest_seq.spice
+
+all: seq
+
+seq: $(SEQ_BUILD)/fulrest_seq.spice
+
+# Synthesise the sequencer and write its transistor-level subcircuit
+# abc hangs with a long TMPDIR, so Yosys runs with TMPDIR=/tmp.
+$(SEQ_BUILD)/fulrest_seq.spice: rtl/fulrest_seq.sv synth/fulrest_seq.tcl synth/spice_netlist.py
+	mkdir -p $(SEQ_BUILD)
+	TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/yosys.log -c synth/fulrest_seq.tcl
+	python3 synth/spice_netlist.py $(SEQ_BUILD)/fulrest_seq.json $(STDCELL_SPICE) $@ \
+		--top fulrest_seq --ports $(SEQ_PORTS)
+	grep -E "Chip area|sg13g2_" $(SEQ_BUILD)/fulrest_seq.stat

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of Fulrest was reviewed before design work started, by reading the
+requirements and the plan only. Each finding below was worked through with
+numbers and a failing case, and the plan was changed before any circuit was
+drawn. A second reading of the plan and the specification added three more
+cases, listed after the first nine. No limit of the specification was eased.
+
+The last column names the run or test that covers each case. Runs named for a
+corner other than tt are part of ``signoff run signoff/fulrest.toml`` at every
+corner of the row. Where such a run does not pass yet, the row stands in
+``signoff/pending`` with its figure.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With OUT pulled to VSS in power-down, the ladder's line starts empty.
+       At ff_hot the trimmed code of about 67 units leaves about 20 fC missing
+       when RST falls, and the baseline is 10 mV off at 2 us.
+     - serious
+     - A keeper of about 0.5 uA holds the generator side of VREF, and a switch
+       holds OUT on it in power-down. IN and the ladder follow through the
+       closed reset switch, so no line has to charge at wake-up.
+     - wake bench at every corner, nominal code and top code (RANGE 3, TRIM 15)
+   * - The VREF filter (RF of tens of MOhm into CF) cannot be charged in the
+       1 us FAST window, and VREF sags about 12 mV after READY for about 0.8 ms.
+     - serious
+     - The keeper holds RF and CF charged in power-down. The generator has at
+       most 5 kOhm of output resistance, FAST shorts RF (about 12 MOhm) into CF
+       (about 32 pF), and the filtered node has no clamp.
+     - wake bench: VREF error when FAST falls (``vref_err_mv``), baseline
+       against the operating point of the same circuit out of reset
+   * - Two NMOS of 0.15/4 um in series give about 440 kOhm at ss_cold, leave
+       about 0.2 V on Cf when RST falls, and inject 5.5 fC at ff_hot.
+     - serious
+     - Two NMOS of 0.15/0.7 um with the middle node clamped to VREF while open.
+       The pair measures 42 kOhm at ff_hot and 55 kOhm at ss_cold (limits 30
+       and 100 kOhm).
+     - wake bench from a long power-down at ss_cold, stab bench with the reset
+       switch closed
+   * - The sequencer's clock runs in power-down, and 6 to 7 flops held in reset
+       draw about 3.5 uA at 20 MHz and 1.32 V.
+     - serious
+     - The clock passes sg13g2_lgcp_1, enabled only while EN is high and READY
+       is low, and an AND gate stops CLK ahead of the gate while EN is low.
+     - pd bench at ff_hot with CLK running at 20 MHz
+   * - The trim range and the first code ignored the line. The nominal code gave
+       9.4 us at tt, bcs needed 67 of 71 units, and a code computed in
+       proportion at ff gave 9.54 us.
+     - serious
+     - N = 16 + 16 RANGE + TRIM (16 to 79 units of 266 kOhm). The trim
+       procedure computes the code from the ladder's expression and corrects it
+       once on a second measurement.
+     - trim bench at every process and supply corner and over mismatch,
+       ``tests/test_trim.py`` with a unit capacitance 30 % off
+   * - A bypassed group inside the line keeps its capacitance with weight
+       x (1 - x), so at the tt code the decay is 5.4 % below the uniform
+       expression.
+     - minor
+     - The range groups sit nearest IN, and the procedure computes the decay
+       from the real group positions.
+     - ``tests/test_trim.py`` (weight of a bypassed group inside the line),
+       model row (not built yet)
+   * - During the decay of a 0.7 V pulse the switched ladder nodes rise by up
+       to 0.74 V, where an NMOS bypass at ss_cold barely conducts.
+     - minor
+     - Every bypass switch is a transmission gate.
+     - decay of a 0.7 V pulse against the trim pulse at ss_cold (not run yet,
+       listed in ``signoff/pending``)
+   * - A clamp on the IBIAS line would pass the host's 5 uA in power-down.
+     - minor
+     - A series switch opens the pin in power-down, and the pin side has no
+       clamp.
+     - pd bench, with the host modelled as an NMOS mirror that stays on
+   * - 15 MHz of gain-bandwidth closes the loop at 2.1 to 2.4 MHz with 4 pF, a
+       rise of 146 to 167 ns plus the detector pulse.
+     - minor
+     - 20 MHz of unity-gain frequency at ss_hot and at least 12 V/us at the
+       compensation node.
+     - rise bench at ss_hot, stab bench
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake bench took its final baseline from the end of a 50 us run. A
+       VREF that is 10 mV off when FAST falls creeps with RF CF = 384 us, so
+       that final value is itself about 9 mV wrong.
+     - serious
+     - The wake bench takes the final baseline from a reference channel in the
+       same deck, active and out of reset, whose operating point is the DC
+       solution of the same circuit.
+     - wake bench (``wake_us``, ``baseline_err_mv``, ``vref_err_mv``)
+   * - After a 50 ns power-down at the peak of a 0.7 V pulse, the ladder's
+       interior still holds its ramp when RST falls, and about 8 fC moves OUT
+       by about 8 mV.
+     - serious
+     - Every bypass gate is closed while FAST is high, so each section settles
+       from both ends, and only the fixed 16 units stay in circuit in reset.
+     - wake bench, second enable after 50 ns of power-down at a 0.7 V peak
+   * - At ss_hot trim bypasses the groups of 32 and 16 units at IN. As lines
+       with both ends on IN they add about 166 e- to the ENC, above the 450 e-
+       limit with the rest of the budget.
+     - serious
+     - The groups of 32 and 16 are split into sections of 8 units, each with
+       its own bypass gate.
+     - enc bench at ss_hot, with the code that trim picks at 27 C

@@ -1,0 +1,1 @@
+"""Fulrest measurement and production-trim code."""

@@ -1,0 +1,93 @@
+"""Command benches: trim, drift and ENC"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import simulate
+from .decay import fit_decay
+from .enc import enc, shot_noise_enc
+from .ladder import NOMINAL
+from .trim import trim
+from .waveform import WaveformError, read_spectrum, read_waveform
+
+STEP_TIME = 2e-6
+STEP_VOLTS = 1.0
+FIT_START, FIT_STOP = 1e-6, 40e-6
+TRIM_TEMP = 27.0
+LEAKAGE = 100e-12
+LARGE_CHARGE = 700e-15
+
+
+def measure_decay(setting, code, temp=None, charge=None):
+    """Decay constant of OUT after a test charge through CINJ, or a detector charge, by a fit of the transient."""
+    name = f"decay_r{code.range}_t{code.trim}" + ("" if temp is None else f"_{temp:g}C") + ("" if charge is None else f"_{charge * 1e15:g}fC")
+    if charge is None:
+        lines = simulate.channel(setting, code, temp=temp, test_step=(STEP_TIME, STEP_VOLTS))
+    else:
+        lines = simulate.channel(setting, code, temp=temp, charge=(STEP_TIME, charge))
+    stop = STEP_TIME + FIT_STOP + 1e-6
+    lines += [f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {name}.txt v(OUT)", ".endc", ".end"]
+    simulate.run("\n".join(lines) + "\n", setting.folder, name)
+    time, value = read_waveform(setting.folder / f"{name}.txt")
+    return fit_decay(time, value, STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
+
+
+def trimmed(setting):
+    print(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C", flush=True)
+    return trim(lambda code: measure_decay(setting, code, TRIM_TEMP), report=lambda line: print(line, flush=True))
+
+
+def run_trim(setting):
+    result = trimmed(setting)
+    print(f"trim: chose {result.code}")
+    print(f"tau_untrimmed_us = {result.untrimmed * 1e6:.4f}")
+    print(f"tau_us = {result.tau * 1e6:.4f}")
+
+
+def run_drift(setting):
+    result = trimmed(setting)
+    hot = result.tau if setting.temp == TRIM_TEMP else measure_decay(setting, result.code, setting.temp)
+    print(f"drift: {result.code} at {setting.temp:g} C: {hot * 1e6:.4f} us")
+    print(f"tau_drift_pct = {(hot / result.tau - 1) * 100:.3f}")
+
+
+def run_decay(setting):
+    small = measure_decay(setting, NOMINAL)
+    large = measure_decay(setting, NOMINAL, charge=LARGE_CHARGE)
+    print(f"decay: {NOMINAL}: {small * 1e6:.4f} us after the test charge, {large * 1e6:.4f} us after {LARGE_CHARGE * 1e15:g} fC")
+    print(f"large_pulse_pct = {(large / small - 1) * 100:.3f}")
+
+
+def run_enc(setting):
+    result = trimmed(setting)
+    code = result.code
+    print(f"enc: noise of the schematic ladder at {code}, {setting.temp:g} C", flush=True)
+    lines = simulate.channel(setting, code, sense=True)
+    lines += [".control", "ac dec 40 10 200meg", "wrdata transfer.txt v(OUT)",
+              "noise v(OUT) ISIGNAL dec 40 10 200meg", "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
+    simulate.run("\n".join(lines) + "\n", setting.folder, "enc")
+    transfer = read_spectrum(setting.folder / "transfer.txt", 3)
+    noise = read_spectrum(setting.folder / "noise.txt", 2)
+    circuit = enc(noise[:, 0], noise[:, 1], transfer[:, 0], transfer[:, 1] + 1j * transfer[:, 2])
+    leakage = shot_noise_enc(LEAKAGE)
+    print(f"enc: {circuit:.1f} e- from .noise, {leakage:.1f} e- from the shot noise of the detector's leakage")
+    print(f"enc_e = {np.hypot(circuit, leakage):.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["trim", "drift", "enc", "decay"])
+    bench = parser.parse_args(argv).bench
+    try:
+        setting = simulate.Setting()
+        {"trim": run_trim, "drift": run_drift, "enc": run_enc, "decay": run_decay}[bench](setting)
+    except (simulate.SimulationError, WaveformError, RuntimeError) as error:
+        print(f"{bench}: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

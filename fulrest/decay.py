@@ -1,0 +1,66 @@
+"""Decay constant fit"""
+
+import dataclasses
+
+import numpy as np
+
+from .waveform import WaveformError
+
+GRID_POINTS = 2000
+SEARCH_STEPS = 120
+
+
+@dataclasses.dataclass(frozen=True)
+class Decay:
+    tau: float
+    amplitude: float
+    baseline: float
+    rms_error: float
+
+
+def _linear_fit(time, value, tau):
+    basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
+    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    residual = value - basis @ coefficients
+    return coefficients, float(np.mean(residual**2))
+
+
+def fit_decay(time, value, start, stop, polarity=1):
+    """Fit baseline + amplitude * exp(-(t - start) / tau) to the samples between start and stop.
+
+    polarity is the expected sign of the amplitude. A pulse of the other sign is refused.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 4:
+        raise WaveformError("a decay fit needs matching time and value arrays")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise WaveformError(f"fit window {start:g} to {stop:g} s is outside the waveform {time[0]:g} to {time[-1]:g} s")
+
+    # resample evenly, so that the simulator's dense steps carry no extra weight
+    grid = np.linspace(start, stop, GRID_POINTS)
+    sampled = np.interp(grid, time, value)
+    local = grid - start
+    span = stop - start
+
+    # search log(tau) by golden section, then solve baseline and amplitude by least squares
+    low, high = np.log(span / 200), np.log(span * 200)
+    golden = (np.sqrt(5) - 1) / 2
+    a, b = high - golden * (high - low), low + golden * (high - low)
+    error_a, error_b = _linear_fit(local, sampled, np.exp(a))[1], _linear_fit(local, sampled, np.exp(b))[1]
+    for _ in range(SEARCH_STEPS):
+        if error_a < error_b:
+            high, b, error_b = b, a, error_a
+            a = high - golden * (high - low)
+            error_a = _linear_fit(local, sampled, np.exp(a))[1]
+        else:
+            low, a, error_a = a, b, error_b
+            b = low + golden * (high - low)
+            error_b = _linear_fit(local, sampled, np.exp(b))[1]
+    tau = float(np.exp((low + high) / 2))
+    (baseline, amplitude), error = _linear_fit(local, sampled, tau)
+
+    if amplitude * polarity <= 0:
+        raise WaveformError(f"the pulse has the wrong sign (amplitude {amplitude:.3g})")
+    if tau >= span * 199 or tau <= span / 199:
+        raise WaveformError(f"no decay found in the window (tau {tau:.3g} s against a window of {span:.3g} s)")
+    return Decay(tau, float(amplitude), float(baseline), float(np.sqrt(error)))

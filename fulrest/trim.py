@@ -1,0 +1,58 @@
+"""Production trim of the decay constant"""
+
+import dataclasses
+
+from .ladder import NOMINAL, decay_constant, every_code, line_weight
+
+TARGET = 10e-6
+# assumed unit capacitance over Cf: 8 fF over 1 pF, known to about 30 %
+ASSUMED_RATIO = 0.008
+
+
+class TrimError(RuntimeError):
+    """The decay constant cannot be brought to its target with the codes that the ladder has."""
+
+
+@dataclasses.dataclass
+class TrimResult:
+    code: object
+    tau: float
+    untrimmed: float
+    steps: list
+
+
+def best_code(model, target):
+    """The code whose modelled decay constant is nearest the target. Refuses a target beyond both ends."""
+    ranked = sorted(every_code(), key=lambda code: model(code))
+    lowest, highest = model(ranked[0]), model(ranked[-1])
+    step_low = model(ranked[1]) - lowest
+    step_high = highest - model(ranked[-2])
+    if target < lowest - step_low / 2 or target > highest + step_high / 2:
+        raise TrimError(f"target {target * 1e6:.3f} us is outside the ladder's span {lowest * 1e6:.3f} to {highest * 1e6:.3f} us")
+    return min(ranked, key=lambda code: abs(model(code) - target))
+
+
+def trim(measure, target=TARGET, ratio=ASSUMED_RATIO, start=NOMINAL, report=print):
+    """Measure at the start code, pick a code from the ladder expression, measure again and correct once.
+
+    measure(code) returns the decay constant in seconds measured at that code.
+    """
+    steps = []
+
+    def take(code):
+        tau = measure(code)
+        steps.append((code, tau))
+        report(f"trim: {code}: tau = {tau * 1e6:.4f} us")
+        return tau
+
+    untrimmed = take(start)
+    unit_rc = untrimmed / (start.units * (1 - ratio * line_weight(start)))
+    first = best_code(lambda code: decay_constant(code, unit_rc, ratio), target)
+    tau = untrimmed if first == start else take(first)
+
+    # correct in proportion, because the unit capacitance is known only roughly
+    scale = tau / decay_constant(first, unit_rc, ratio)
+    final = best_code(lambda code: scale * decay_constant(code, unit_rc, ratio), target)
+    if final != first:
+        tau = take(final)
+    return TrimResult(final, tau, untrimmed, steps)

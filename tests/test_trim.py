@@ -1,0 +1,74 @@
+"""Ladder expression and trim procedure"""
+
+import pytest
+
+from fulrest.ladder import NOMINAL, TOP, Code, decay_constant, every_code, line_weight
+from fulrest.trim import ASSUMED_RATIO, TrimError, best_code, trim
+
+UNIT_RC = 266e3 * 1e-12
+
+
+def test_code_units_and_bits():
+    assert NOMINAL.units == 40 and TOP.units == 79 and Code(0, 0).units == 16
+    assert Code(2, 5).bits == {"RANGE0": 0, "RANGE1": 1, "TRIM0": 1, "TRIM1": 0, "TRIM2": 1, "TRIM3": 0}
+    assert len({code.units for code in every_code()}) == 64
+    with pytest.raises(ValueError):
+        Code(4, 0)
+    with pytest.raises(ValueError):
+        Code(0, 16)
+
+
+def test_uniform_line_weight_is_a_sixth():
+    # with every section in circuit, the ladder is a uniform line of 79 units
+    assert line_weight(TOP) == pytest.approx(79 / 6, rel=0.001)
+
+
+def test_bypassed_group_inside_the_line_still_counts():
+    # RANGE 1, TRIM 0: the bypassed TRIM sections sit 16 units from IN, halfway along the line
+    code = Code(1, 0)
+    inside = 8 + 4 + 2 + 1
+    x = 16 / code.units
+    uniform = code.units / 6
+    assert line_weight(code) == pytest.approx(uniform + inside * x * (1 - x), rel=0.01)
+
+
+def test_nominal_code_gives_ten_microseconds_at_typical():
+    assert decay_constant(NOMINAL, UNIT_RC, ASSUMED_RATIO) == pytest.approx(10e-6, rel=0.02)
+
+
+def plant(unit_rc, ratio):
+    return lambda code: decay_constant(code, unit_rc, ratio)
+
+
+@pytest.mark.parametrize("sheet", [0.75, 1.0, 1.25])
+@pytest.mark.parametrize("capacitance_error", [0.7, 1.0, 1.3])
+def test_trim_reaches_target_within_half_a_step(sheet, capacitance_error):
+    measure = plant(UNIT_RC * sheet * 0.9, ASSUMED_RATIO * capacitance_error)
+    result = trim(measure, report=lambda line: None)
+    assert result.tau == pytest.approx(10e-6, rel=0.018)
+    assert result.tau == measure(result.code)
+    assert len(result.steps) <= 3
+
+
+def test_unit_capacitance_thirty_percent_off_is_corrected():
+    # bcs with 13 fF units: the first code, from the assumed 8 fF, misses by more than the correction leaves
+    measure = plant(UNIT_RC * 0.75 * 0.9, 0.013)
+    result = trim(measure, report=lambda line: None)
+    first_code, first_tau = result.steps[1]
+    assert abs(result.tau - 10e-6) <= abs(first_tau - 10e-6)
+    assert result.tau == pytest.approx(10e-6, rel=0.018)
+
+
+def test_out_of_range_is_refused():
+    with pytest.raises(TrimError):
+        trim(plant(UNIT_RC * 0.3, ASSUMED_RATIO), report=lambda line: None)
+    with pytest.raises(TrimError):
+        trim(plant(UNIT_RC * 3, ASSUMED_RATIO), report=lambda line: None)
+
+
+def test_best_code_picks_nearest_in_both_orders():
+    model = plant(UNIT_RC, ASSUMED_RATIO)
+    below, above = Code(1, 7), Code(1, 8)
+    middle = (model(below) + model(above)) / 2
+    assert best_code(model, middle - 1e-9) == below
+    assert best_code(model, middle + 1e-9) == above
