@@ -7,9 +7,20 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 SEQ_BUILD := build/seq
 SEQ_PORTS := CLK EN PD_N RST FAST READY
 
-.PHONY: all seq $(SEQ_BUILD)/fulrest_seq.spice
+.PHONY: all seq run test clean $(SEQ_BUILD)/fulrest_seq.spice
 
 all: seq
+
+# Run the whole circuit at typical: gain and decay, then wake-up
+run: seq
+	signoff sim signoff/fulrest.toml pulse --corner tt
+	signoff sim signoff/fulrest.toml wake --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
 
 seq: $(SEQ_BUILD)/fulrest_seq.spice
 

@@ -74,8 +74,8 @@ First review
        to 0.74 V, where an NMOS bypass at ss_cold barely conducts.
      - minor
      - Every bypass switch is a transmission gate.
-     - decay of a 0.7 V pulse against the trim pulse at ss_cold (not run yet,
-       listed in ``signoff/pending``)
+     - decay bench at ss_cold, the project's row ``decay_large_pulse`` (decay
+       after a 0.7 V pulse within 1 % of that after the trim pulse)
    * - A clamp on the IBIAS line would pass the host's 5 uA in power-down.
      - minor
      - A series switch opens the pin in power-down, and the pin side has no

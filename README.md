@@ -1,0 +1,81 @@
+# Fulrest
+
+Fulrest is a charge-sensitive preamplifier hard macro in IHP SG13G2 for a battery-powered gamma and X-ray spectrometer. Detector charge is integrated on a 1 pF MIM capacitor and removed through a trimmed 10 MΩ rhigh resistor, so every pulse decays with a 10 µs time constant. The macro runs from 1.08 to 1.32 V between 0 and 85 C. It is powered only during acquisition windows, and wakes from power-down to a settled baseline within 2 µs of EN.
+
+The feedback resistor is a chain of unit rhigh segments, each its own instance with its own capacitance to the substrate. Every bench therefore sees the distributed line's extra noise above 1/(πRC) and its shift of the decay, which a single lumped resistor would hide.
+
+```
+            TEST ──┤├── CINJ 20 fF
+                          │
+ detector ──── IN ────────┼──────────────┬──────────────────────┐
+                          │              │ fulrest_fbnet        │
+                          │              ├──┤├── Cf 1 pF ───────┤
+                          │              ├── rhigh ladder ──────┤
+                          │              └── reset T-switch ────┤
+                          │    ┌─────────────┐                  │
+                          └────┤ −           │                  │
+                   VREF ───────┤ + fulrest_ota├─────────────────┴──── OUT (2 pF)
+                               └──────┬──────┘
+ IBIAS ──── fulrest_bias ─────────────┘  bias lines, VREF and its filter, keeper
+                 ▲ PD_N, FAST
+ EN, CLK ── fulrest_seq ── RST, READY
+ TRIM[3:0], RANGE[1:0] ── fulrest_fbnet
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| fulrest_ota | `netlist/fulrest_ota.spice` | Folded-cascode amplifier with a wide PMOS input pair and a class-AB rail-to-rail output |
+| fulrest_bias | `netlist/fulrest_bias.spice` | Bias mirrors from IBIAS with its series switch, VREF generator, RF-CF filter with the FAST bypass, keeper |
+| fulrest_fbnet | `netlist/fulrest_fbnet.spice` | Cf, CINJ, unit rhigh ladder with transmission-gate bypasses, reset T-switch, switch drivers |
+| fulrest_seq | `rtl/fulrest_seq.sv` | Wake-up sequencer, synthesised onto the kit's standard cells |
+| fulrest | `netlist/fulrest.spice` | Top level, which only connects the blocks |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IN | input | Detector node. Signal charge and leakage current leave IN |
+| OUT | output | Baseline about 0.25 V, positive steps up to 0.7 V into 2 pF, 1 mV/fC |
+| TEST | input | Test charge through CINJ (a 0.5 V step gives 10 fC) |
+| IBIAS | input | 5 µA drawn out of the pin by the host's NMOS mirror. The pin is opened in power-down |
+| EN | input | High for active, low for power-down and an asynchronous reset of the sequencer |
+| CLK | input | 20 MHz wake-up clock. It may run in power-down and may stop once READY is high |
+| READY | output | High once the baseline has settled |
+| TRIM[3:0] | input | Fine decay trim, one rhigh unit a step, code 8 nominal |
+| RANGE[1:0] | input | Coarse decay range, 16 units a step, code 1 nominal |
+
+The feedback resistance is N = 16 + 16·RANGE + TRIM units of about 266 kΩ. The decay constant is set in production by `fulrest.trim`, which injects a test charge through TEST, fits the decay, computes the code from the ladder's expression and measures once more to correct it.
+
+## Wake-up
+
+EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises, opens the VREF filter bypass (FAST) after about 1.0 µs, releases the reset switch (RST) after about 1.2 µs and raises READY after about 1.8 µs. Its clock then stops at the kit's latch-based clock gate. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
+
+## Using the repository
+
+You need ngspice 45, Yosys (with read_slang), Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`.
+
+Run the whole circuit at the typical corner, which prints its gain, decay constant and wake-up time:
+
+```
+make run
+```
+
+Run the tests of the product code:
+
+```
+make test
+```
+
+`.ci/run` builds everything, runs the tests and runs `signoff run signoff/fulrest.toml` over every corner, then prints `signoff/pending`, the list of rows not met yet and parts not built yet. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Documents
+
+- `doc/design_review.rst` holds the findings of the design review of the plan, with their fixes and the runs that cover them.
+- `doc/failures.md` holds the design failures met so far, with their causes and fixes.
