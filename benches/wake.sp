@@ -1,13 +1,17 @@
 Fulrest wake-up from power-down
 .include include/fixture.spice
 .include include/top_bench.spice
-.param charge=700f second_cycles=46
+* The kit's MOS model has no Newton limiting, so one diverged iterate at a
+* clock edge ends the run; a charge tolerance below the standard-cell node
+* charges makes the step control follow every digital node through its edge.
+.option chgtol=1e-16
+.param charge=700f second_cycles=42
 
 * enable at 0.5 us after a long power-down, then a 50 ns power-down at the peak of a 0.7 V pulse
 * The host runs the clock from 0.1 us before each enable until READY, so the run stays short.
 VEN EN_SOURCE 0 PWL(0 0 0.5u 0 0.501u {vdd} 12.2u {vdd} 12.201u 0 12.25u 0 12.251u {vdd})
 REN EN_SOURCE EN 1k
-VCLK CLK_SOURCE CLK_SECOND PULSE(0 {vdd} 0.4u 1n 1n 24n 50n 46)
+VCLK CLK_SOURCE CLK_SECOND PULSE(0 {vdd} 0.4u 1n 1n 24n 50n 42)
 VCLK_SECOND CLK_SECOND 0 PULSE(0 {vdd} 12.15u 1n 1n 24n 50n {second_cycles})
 RCLK CLK_SOURCE CLK 1k
 ISIGNAL IN 0 PWL(0 0 12u 0 12.001u {charge/21n} 12.021u {charge/21n} 12.022u 0)

@@ -31,4 +31,6 @@ Xdut IN OUT TEST IBIAS EN CLK READY TRIM3 TRIM2 TRIM1 TRIM0 RANGE1 RANGE0 VDD 0 
 Xdetector IN 0 detector
 CLOAD OUT 0 2p
 CREADY READY 0 5f
-Xhost IBIAS VDD 0 host_mirror
+* the host's mirror on the host's own supply, so its reference current is not counted as the macro's
+VHOST_SUPPLY HOST_VDD 0 {vdd}
+Xhost IBIAS HOST_VDD 0 host_mirror

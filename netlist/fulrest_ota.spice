@@ -1,0 +1,196 @@
+* Fulrest amplifier
+
+.subckt fulrest_ota INP INM OUT BIASP BIASN PD_N VDD VSS
+
+* Buffer power-down
+* minimum inverter, 0.18u long to cut leakage at ff 85 C
+XMINVP pd PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+* minimum inverter
+XMINVN pd PD_N VSS VSS sg13_lv_nmos w=0.3u l=0.18u
+
+* Time the filter bypass after wake
+* 1 MOhm into 1 pF, about 0.7 us to the inverter threshold
+XRSETTLE PD_N settle_rc VSS rhigh w=0.5u l=450u
+XCSETTLE settle_rc VSS cap_cmim w=25.8u l=25.8u
+* empties the timer at once in power-down, so a short power-down still restarts it
+XMSETTLEDN settle_rc pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+* minimum inverter, long so the slow edge draws little crowbar current
+XMSETTLEP settle settle_rc VDD VDD sg13_lv_pmos w=0.5u l=1u
+* minimum inverter, long so the slow edge draws little crowbar current
+XMSETTLEN settle settle_rc VSS VSS sg13_lv_nmos w=0.3u l=1u
+
+* Kick the filtered gate lines at wake
+* The filter capacitors are emptied in power-down and the 10 uA bias currents would take about 0.8 us to slew them, so resistors pull the lines toward their levels for the first 0.2 us, and the bypassed diodes finish the settling.
+* 300 kOhm into 1 pF, about 0.2 us to the inverter threshold
+XRKICK PD_N kick_rc VSS rhigh w=0.5u l=135u
+XCKICK kick_rc VSS cap_cmim w=25.8u l=25.8u
+* empties the timer at once in power-down
+XMKICKDN kick_rc pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+* NOR of the timer and power-down, so the kick never fights the power-down clamps; long so the slow edge draws little crowbar current
+XMKICKP kick_mid kick_rc VDD VDD sg13_lv_pmos w=1u l=1u
+* series PMOS of the NOR
+XMKICKP2 kick pd kick_mid VDD sg13_lv_pmos w=1u l=0.13u
+* pulls the kick low while the timer is high
+XMKICKN kick kick_rc VSS VSS sg13_lv_nmos w=0.3u l=1u
+* pulls the kick low in power-down
+XMKICKN2 kick pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* minimum inverter for the PMOS kick switch, so both switches open at once
+XMKICKBP kick_n kick VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* minimum inverter
+XMKICKBN kick_n kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 20 kOhm pulls the tail line down from VDD at about 40 uA
+XRKTAIL tail_gate kick_tail VSS rppd w=1u l=60u
+* kick switch, on while the timer is low
+XMKTAIL kick_tail kick VSS VSS sg13_lv_nmos w=2u l=0.13u
+* 20 kOhm pulls the sink line up from VSS at about 40 uA
+XRKSINK kick_sink sink_gate VSS rppd w=1u l=80u
+* kick switch
+XMKSINK kick_sink kick_n VDD VDD sg13_lv_pmos w=4u l=0.13u
+
+* Bias diodes
+* PMOS diode for the 10 uA that the bias block sinks, one unit of the tail
+XMBP BIASP BIASP VDD VDD sg13_lv_pmos w=6.4u l=2u
+* NMOS diode for the 10 uA that the bias block sources, one unit of the folding sinks
+XMBN BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
+
+* Filter the tail and sink gate lines
+* The bias chain's noise would reach IN through the pair's gate capacitance, so both lines are low-passed near 10 kHz and bypassed for the first microsecond after wake.
+* 2 MOhm into the tail gate
+XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=1544u
+* bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
+XMBYTAIL BIASP settle tail_gate VSS sg13_lv_nmos w=20u l=0.13u
+* 10 pF of gate to VDD, with the tail's own 3.4 pF
+XCTAIL tail_gate VDD cap_cmim w=89.4u l=89.4u
+
+* 500 kOhm into the sink gates, small because NMOS gate leakage reaches 10 nA here at 85 C
+XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=155u
+* bypass while settling, short and wide like the tail's
+XMBYSINK BIASN settle sink_gate VSS sg13_lv_nmos w=20u l=0.13u
+* 12 pF, with the sinks' own 6.4 pF
+XCSINK sink_gate VSS cap_cmim w=89.4u l=89.4u
+
+* Input pair and tail
+* 25 units of the BIASP diode for 250 uA, 2u long for low gm and 1/f
+XMTAIL common tail_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16
+* 1000u wide and 0.5u long: weak inversion for gm, 500 um2 for 1/f
+XM1 fold_left INM common common sg13_lv_pmos w=1000u l=0.5u ng=100
+* matches the inverting side
+XM2 fold_right INP common common sg13_lv_pmos w=1000u l=0.5u ng=100
+
+* Folding sinks
+* 15 units of the BIASN diode for 150 uA, 8u long so their gm and 1/f stay well below the pair
+XM5 fold_left sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
+* matches the left sink
+XM6 fold_right sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
+
+* NMOS cascodes
+* 25 uA in weak inversion, 1u long for output resistance
+XM7 mirror cascode_n fold_left VSS sg13_lv_nmos w=20u l=1u ng=2
+* matches the left cascode
+XM8 gate_n cascode_n fold_right VSS sg13_lv_nmos w=20u l=1u ng=2
+
+* PMOS mirror with cascodes
+* 4 kOhm drops 0.1 V and sets most of the mirror noise
+XRT1 VDD top_left VSS rppd w=1u l=17u
+* matches the left resistor
+XRT2 VDD top_right VSS rppd w=1u l=17u
+* short and degenerated, so the mirror pole stays far above the loop crossover
+XM9 casp_left mirror top_left VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* matches the diode side
+XM10 casp_right mirror top_right VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* 25 uA in weak inversion
+XM11 mirror cascode_p casp_left VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* matches the left cascode
+XM12 gate_p cascode_p casp_right VDD sg13_lv_pmos w=40u l=0.5u ng=4
+
+* Class-AB control
+* half the branch current, twice the PMOS stack diode
+XM15 gate_n classab_p gate_p VDD sg13_lv_pmos w=20u l=0.5u ng=2
+* half the branch current, twice the NMOS stack diode
+XM16 gate_p classab_n gate_n VSS sg13_lv_nmos w=8u l=0.5u
+
+* Output stage
+* ten units of the stack diode for 50 uA quiescent
+XMPO OUT gate_p VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6
+* ten units of the stack diode, 0.13u long for the higher threshold that the cascode below needs at ff 85 C
+XMNO OUT gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+
+* Compensation
+* 6 pF on each output gate, 12 pF in all for about 30 MHz at ss 85 C
+XCCP comp_p gate_p cap_cmim w=63.2u l=63.2u
+* nulling resistor, puts the zero in the left half-plane near 12 MHz for the reset follower's margin
+XRZP OUT comp_p VSS rppd w=1u l=7.7u
+* matches the PMOS side
+XCCN comp_n gate_n cap_cmim w=63.2u l=63.2u
+* matches the PMOS side
+XRZN OUT comp_n VSS rppd w=1u l=7.7u
+
+* Class-AB bias stacks
+* half a unit of the BIASP diode for 5 uA
+XMABNS classab_n tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
+* replica of XM16 at 5 uA
+XMABN2 classab_n classab_n abn_mid VSS sg13_lv_nmos w=4u l=0.5u
+* replica of XMNO at 5 uA
+XMABN1 abn_mid abn_mid VSS VSS sg13_lv_nmos w=1u l=0.13u
+* replica of XMPO at 5 uA
+XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=6u l=0.5u
+* replica of XM15 at 5 uA
+XMABP2 classab_p classab_p abp_mid VDD sg13_lv_pmos w=10u l=0.5u
+* weak inversion, because the stack leaves about 0.2 V here at 1.08 V
+XMABPS classab_p stack_bias VSS VSS sg13_lv_nmos w=10u l=1u
+* half a unit of the BIASP diode for 5 uA
+XMSTS stack_bias tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
+* diode for the PMOS stack sink
+XMSTACK stack_bias stack_bias VSS VSS sg13_lv_nmos w=10u l=1u
+
+* Cascode bias
+* half a unit of the BIASP diode for 5 uA
+XMCNS cascode_diode tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
+* strong inversion, so the folding node sits one sink saturation voltage above VSS
+XMCN cascode_diode cascode_diode VSS VSS sg13_lv_nmos w=1u l=4u
+* 2 MOhm into 4 pF, so the source's noise stays off the cascode gates
+XRFCN cascode_diode cascode_n VSS rhigh w=0.5u l=618u
+* bypass while settling, short so the 5 uA diode charges the line within the window
+XMBYCN cascode_diode settle cascode_n VSS sg13_lv_nmos w=10u l=0.13u
+* filter capacitor
+XCFCN cascode_n VSS cap_cmim w=51.6u l=51.6u
+* half a unit of the BIASN diode for 5 uA
+XMCPS cascode_p sink_gate VSS VSS sg13_lv_nmos w=2.5u l=4u
+* 20 kOhm, five times the mirror resistor at a fifth of its current
+XRCP VDD cascp_foot VSS rppd w=0.5u l=48u
+* low density, to hold the mirror drains about 0.12 V below the resistors
+XMCP cascode_p cascode_p cascp_foot VDD sg13_lv_pmos w=1.4u l=1u
+
+* Power-down clamps
+* pull the PMOS gate lines to VDD
+XMOFFBP BIASP PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+XMOFFTAIL tail_gate PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+XMOFFMIR mirror PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+XMOFFGP gate_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+XMOFFCP cascode_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+XMOFFABP classab_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+* pull the NMOS gate lines to VSS
+XMOFFBN BIASN pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFSINK sink_gate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFGN gate_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFCN cascode_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFCD cascode_diode pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+
+* Estimate wire loads
+XCWINM INM VSS cparasitic c=20f
+XCWINP INP VSS cparasitic c=20f
+XCWCOMMON common VSS cparasitic c=30f
+XCWFOLDL fold_left VSS cparasitic c=20f
+XCWFOLDR fold_right VSS cparasitic c=20f
+XCWMIRROR mirror VSS cparasitic c=10f
+XCWGATEP gate_p VSS cparasitic c=10f
+XCWGATEN gate_n VSS cparasitic c=10f
+XCWOUT OUT VSS cparasitic c=20f
+XCWBIASP BIASP VSS cparasitic c=10f
+XCWBIASN BIASN VSS cparasitic c=10f
+XCWTAIL tail_gate VSS cparasitic c=10f
+XCWSINK sink_gate VSS cparasitic c=10f
+
+.ends fulrest_ota
