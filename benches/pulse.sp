@@ -3,16 +3,12 @@ Fulrest charge gain of the whole circuit after wake-up
 .include include/top_bench.spice
 .param charge=100f
 
-* The kit's MOS model has no Newton limiting, so one diverged iterate at a
-* clock edge ends the run; a charge tolerance below the standard-cell node
-* charges makes the step control follow every digital node through its edge.
-.option chgtol=1e-16
-
 * enable after 0.5 us of power-down, 20 MHz clock from 0.1 us before enable
 * until a few cycles after READY
-VEN EN_SOURCE 0 PWL(0 0 0.5u 0 0.501u {vdd})
+* EN edges of 1 ns in quarter steps, like the clock's
+VEN EN_SOURCE 0 PWL(0 0 0.5u 0 {0.5u+0.25n} {vdd/4} {0.5u+0.5n} {vdd/2} {0.5u+0.75n} {3*vdd/4} {0.5u+1n} {vdd})
 REN EN_SOURCE EN 1k
-VCLK CLK_SOURCE 0 PULSE(0 {vdd} 0.4u 1n 1n 24n 50n 42)
+XCLK CLK_SOURCE 0 host_clock start=0.4u cycles=42
 RCLK CLK_SOURCE CLK 1k
 
 * detector charge, a 20 ns current pulse leaving IN at 5 us

@@ -1,18 +1,15 @@
 Fulrest wake-up from power-down
 .include include/fixture.spice
 .include include/top_bench.spice
-* The kit's MOS model has no Newton limiting, so one diverged iterate at a
-* clock edge ends the run; a charge tolerance below the standard-cell node
-* charges makes the step control follow every digital node through its edge.
-.option chgtol=1e-16
 .param charge=700f second_cycles=42
 
 * enable at 0.5 us after a long power-down, then a 50 ns power-down at the peak of a 0.7 V pulse
 * The host runs the clock from 0.1 us before each enable until READY, so the run stays short.
-VEN EN_SOURCE 0 PWL(0 0 0.5u 0 0.501u {vdd} 12.2u {vdd} 12.201u 0 12.25u 0 12.251u {vdd})
+* EN edges of 1 ns in quarter steps, like the clock's
+VEN EN_SOURCE 0 PWL(0 0 0.5u 0 {0.5u+0.25n} {vdd/4} {0.5u+0.5n} {vdd/2} {0.5u+0.75n} {3*vdd/4} {0.5u+1n} {vdd} 12.2u {vdd} {12.2u+0.25n} {3*vdd/4} {12.2u+0.5n} {vdd/2} {12.2u+0.75n} {vdd/4} {12.2u+1n} 0 12.25u 0 {12.25u+0.25n} {vdd/4} {12.25u+0.5n} {vdd/2} {12.25u+0.75n} {3*vdd/4} {12.25u+1n} {vdd})
 REN EN_SOURCE EN 1k
-VCLK CLK_SOURCE CLK_SECOND PULSE(0 {vdd} 0.4u 1n 1n 24n 50n 42)
-VCLK_SECOND CLK_SECOND 0 PULSE(0 {vdd} 12.15u 1n 1n 24n 50n {second_cycles})
+XCLK CLK_SOURCE CLK_SECOND host_clock start=0.4u cycles=42
+XCLK_SECOND CLK_SECOND 0 host_clock start=12.15u cycles={second_cycles}
 RCLK CLK_SOURCE CLK 1k
 ISIGNAL IN 0 PWL(0 0 12u 0 12.001u {charge/21n} 12.021u {charge/21n} 12.022u 0)
 
@@ -35,8 +32,9 @@ Xref_host REF_IBIAS REF_VDD 0 host_mirror
 
 .control
 * nominal code, then the top code, whose line is the slowest to charge
-foreach code nominal top
-  if $code eq top
+* code 0 is the nominal code, code 1 the top code
+foreach code 0 1
+  if $code = 1
     alterparam range1=1 range0=1 trim3=1 trim2=1 trim1=1 trim0=1
     reset
   end
@@ -49,7 +47,7 @@ foreach code nominal top
   let vref_err_mv = (vref_fast - vref_final)*1e3
   let baseline_err_mv = (baseline_v - final_v)*1e3
 
-  echo "wake: code $code"
+  echo "wake: code $code (0 nominal, 1 top)"
   print vref_err_mv
   print baseline_err_mv
 

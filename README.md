@@ -24,7 +24,27 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt: 1.2 V, 27 C), each from one run of `signoff sim signoff/fulrest.toml BENCH --corner tt` on 2026-12-23, on the schematic: the transistor netlists of the three analog blocks with estimated wire loads and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. No block is drawn yet. A row whose limit belongs to another corner is judged there by `signoff run`; the figure below is its value at tt only, and `signoff/pending` lists every row not met at some corner.
+
+| Row (bench) | Limit | Figure at tt |
+|---|---|---|
+| function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.999 mV/fC, decay 10.3 µs, READY 1.80 µs after EN |
+| function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 0.999 mV/fC |
+| wake: EN to baseline within 5 mV (wake) | 2 µs | WAKE_US |
+| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | BASELINE_V |
+| stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 59.1° (worst, 4 pF) |
+| rise: 10 to 90 % of OUT (rise) | 200 ns at ss_hot | 137 ns |
+| inl: over the 0.7 V output range (inl) | 1 % at ss_cold | 0.019 % |
+| enc: CR-RC 1 µs, 4 pF detector (enc) | 450 e- at ss_hot | 377 e- |
+| enc_stretch (enc) | 350 e- at ss_hot | 377 e- (missed) |
+| decay_trimmed: after the trim procedure (trim) | 9.7 to 10.3 µs | 10.02 µs (worst of 1.08 and 1.32 V) |
+| decay_trimmed_mismatch: 8 mismatch samples (trim) | 9.7 to 10.3 µs | 10.09 µs (worst sample) |
+| decay_large_pulse: after 0.7 V against the trim pulse (decay) | within 1 % at ss_cold | −0.05 % |
+| ladder_noise: ladder against the closed form (ladder) | 15 % | 5.6 % |
+| pd_current: power-down, CLK running (pd) | 3 µA at ff_hot | 0.47 µA |
+| active_power (power) | 0.8 mW at tt | 0.619 mW |
+
+`make run` runs the pulse bench (about 2 minutes) and the wake bench (WAKE_MIN minutes) at tt.
 
 ## Blocks
 

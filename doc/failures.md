@@ -8,7 +8,9 @@ At ss_cold the decay constant after a 0.7 V pulse was 1.7 % longer than after th
 
 ## Whole-circuit transients stopped at a clock edge
 
-The first runs of the sequencer on the kit's standard cells stopped with "Timestep too small ... trouble with node vdd" between 0.55 and 2.4 µs, at a clock edge after EN rose (sequencer deck at tt, method=gear, reltol=1e-4). Changing the integration method, reltol, gmin, itl4, the maximum step (0.2 ns), the supply's source resistance, or adding 2 fF wire loads on every net only moved the edge at which the run stopped. A build of the kit's PSP 103 source with a print statement showed the cause: at the failing step the first Newton iterate put the gated clock at 4.8 V and an internal node of the clock gate at −2.8 V, later iterates ran to 10^45 V and the junction currents became NaN. The kit's MOS model has no Newton limiting, and ngspice hands an OSDI device the last iterate rather than a predicted one when it retries a step, so one diverged iterate is never left. The default charge tolerance, 1e-14 C, is larger than the charge of any standard-cell node, so the step control never followed those nodes through their edges and the steps at an edge were too long for Newton. Every deck that holds the sequencer now sets `.option chgtol=1e-16`. With it the sequencer deck ran 2.6 µs in each of its three variants (with and without wire loads, chgtol 1e-16 and 1e-17). The cost is about 400 time points a clock cycle, about 6 s of CPU a cycle at tt, which puts the pulse bench at about 6 minutes instead of the two minutes it should take.
+The first runs of the sequencer on the kit's standard cells stopped with "Timestep too small ... trouble with node vdd" between 0.55 and 2.4 µs, at a clock edge after EN rose (sequencer alone at tt, method=gear, reltol=1e-4). Changing the integration method, reltol, gmin, itl4, the supply's source resistance, or adding 2 fF wire loads on every net only moved the edge at which the run stopped. A build of the kit's PSP 103 source with a print statement showed the cause. The failing step started at the beginning of a clock edge and tried to cross the whole 1 ns edge in one step of about 1 ns: its first Newton iterate put an internal node of the clock gate at −3.5 V and the gated clock at 4.8 V, later iterates ran to 10^45 V, and the junction currents became NaN. The kit's MOS model has no Newton limiting, and ngspice hands an OSDI device the last iterate rather than a predicted one when it retries a shorter step, so the run never left the diverged iterate.
+
+A charge tolerance of 1e-16 C (the default 1e-14 C is larger than any standard-cell node's charge) kept the sequencer alone running, at about 6 s of CPU a clock cycle, but the whole circuit still stopped at the start of a clock edge at tt and at ss_cold (pulse bench) and in the power bench. The fix is in the benches' host sources: every 1 ns edge of CLK and EN is built from four quarter steps of 0.25 ns (the fixture's `host_clock`, and EN as a PWL with the same points), so ngspice places a breakpoint every 0.25 ns along each edge and no step crosses an edge. The waveform at the pins is the same 1 ns ramp as before. With it and the default charge tolerance the sequencer alone ran 2.6 µs at all four corners, at about 1.8 s of CPU a clock cycle.
 
 ## Amplifier dead after a wake-up
 
