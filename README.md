@@ -30,8 +30,8 @@ Figures at the typical corner (tt: 1.2 V, 27 C), each from one run of `signoff s
 |---|---|---|
 | function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.999 mV/fC, decay 10.3 µs, READY 1.80 µs after EN |
 | function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 0.999 mV/fC |
-| wake: EN to baseline within 5 mV (wake) | 2 µs | WAKE_US |
-| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | BASELINE_V |
+| wake: EN to baseline within 5 mV (wake) | 2 µs | 16.4 µs, missed (top code after 50 ns of power-down; nominal code 0.58 µs) |
+| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | 0.249 V |
 | stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 59.1° (worst, 4 pF) |
 | rise: 10 to 90 % of OUT (rise) | 200 ns at ss_hot | 137 ns |
 | inl: over the 0.7 V output range (inl) | 1 % at ss_cold | 0.019 % |
@@ -44,7 +44,9 @@ Figures at the typical corner (tt: 1.2 V, 27 C), each from one run of `signoff s
 | pd_current: power-down, CLK running (pd) | 3 µA at ff_hot | 0.47 µA |
 | active_power (power) | 0.8 mW at tt | 0.619 mW |
 
-`make run` runs the pulse bench (about 2 minutes) and the wake bench (WAKE_MIN minutes) at tt.
+The same benches were run with `signoff sim ... --corner C` at the other corners of each row on the same day. The worst figures there: function 0.904 mV/fC at ss_hot and 1.062 at ff_hot (met); wake 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold (missed; at ff_hot the nominal code misses too, with 11.5 µs); stability 54.9° at ff_hot with 4 pF; rise 147 ns at ss_hot; INL 0.011 % at ss_cold; ENC 444.3 e- at ss_hot (met; the stretch goal of 350 e- is missed); decay after trim 10.16 µs at ff_hot; decay after a 0.7 V pulse 0.30 % from that after the trim pulse at ss_cold; power-down current 1.83 µA at ff_hot.
+
+`make run` runs the pulse bench (about 2 minutes of CPU) and the wake bench (about 13 minutes) at tt. The wake bench runs four wake-ups on transistors, and at about 2 s of CPU a clock cycle of the sequencer it takes far longer than the two minutes a bench should take.
 
 ## Blocks
 

@@ -15,3 +15,7 @@ A charge tolerance of 1e-16 C (the default 1e-14 C is larger than any standard-c
 ## Amplifier dead after a wake-up
 
 In the first whole-circuit pulse run (pulse bench, tt, schematic) OUT did not step up on the 100 fC pulse: IN sat 36 mV above VREF and OUT drifted down, with a gain of −0.03 mV/fC. A deck of the three analog blocks with the sequencer's timing from sources showed why: in power-down the clamps empty the 13 pF tail gate line and the 18 pF sink gate line, and at wake the 10 µA bias currents slew them for about 0.8 µs, longer than the 0.7 µs bypass window, so the lines were left far off and then crept through their 2 MΩ and 500 kΩ filters (time constants of 27 µs and 9 µs). The NMOS cascode line, fed from the tail line, stayed near 0 V, so no current flowed in the folding branches. The benches that start from an operating point never saw it. The fix adds a 0.2 µs kick timer that pulls the tail line down and the sink line up through 30 kΩ and 40 kΩ while the bypasses are on, and widens the bypass switches to 20/0.13 µm (10/0.13 µm on the cascode line). In the same deck OUT is now within 2 mV of its final value 0.9 µs after PD_N rises at tt; at ff_hot the shorter bypass window still leaves the tail line settling for tens of µs, with OUT moving by up to 15 mV, which the wake bench at every corner will judge.
+
+## Baseline off by up to 15 mV after a wake-up at the top code (open)
+
+The wake bench (2026-12-23, schematic) misses its 2 µs limit at every corner at the top code (RANGE 3, TRIM 15): 16.4 µs at tt, 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold. At the nominal code it meets the limit at tt (0.58 µs from a long power-down, 0.67 µs after 50 ns of power-down at a 0.7 V peak), ss_hot and ss_cold, and misses at ff_hot (11.5 µs). A deck of the three analog blocks with the sequencer's timing from sources shows, at the top code and tt, OUT moving away from VREF after RST falls, to −15 mV at 6 µs after it, and returning over tens of µs. With RST falling 6.5 µs after FAST instead of 0.2 µs, OUT stays within 1.3 mV of VREF. So the 79-unit line is still disturbed from FAST's fall, when every bypass gate that the code leaves open turns off, when RST releases IN; the line's slowest mode, RC/π², is about 1.35 µs at this code. At ff_hot VREF is also 7.2 mV below its final value when FAST falls, and creeps with RF·CF. Neither has been fixed yet; the row stands in `signoff/pending`.
