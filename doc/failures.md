@@ -18,4 +18,4 @@ In the first whole-circuit pulse run (pulse bench, tt, schematic) OUT did not st
 
 ## Baseline off by up to 15 mV after a wake-up at the top code (open)
 
-The wake bench (2026-12-23, schematic) misses its 2 µs limit at every corner at the top code (RANGE 3, TRIM 15): 16.4 µs at tt, 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold. At the nominal code it meets the limit at tt (0.58 µs from a long power-down, 0.67 µs after 50 ns of power-down at a 0.7 V peak), ss_hot and ss_cold, and misses at ff_hot (11.5 µs). A deck of the three analog blocks with the sequencer's timing from sources shows, at the top code and tt, OUT moving away from VREF after RST falls, to −15 mV at 6 µs after it, and returning over tens of µs. With RST falling 6.5 µs after FAST instead of 0.2 µs, OUT stays within 1.3 mV of VREF. So the 79-unit line is still disturbed from FAST's fall, when every bypass gate that the code leaves open turns off, when RST releases IN; the line's slowest mode, RC/π², is about 1.35 µs at this code. At ff_hot VREF is also 7.2 mV below its final value when FAST falls, and creeps with RF·CF. Neither has been fixed yet; the row stands in `signoff/pending`.
+The wake bench (2026-12-23, schematic) misses its 2 µs limit at every corner at the top code (RANGE 3, TRIM 15): 16.4 µs at tt, 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold. At the nominal code it meets the limit at tt (0.58 µs from a long power-down, 0.67 µs after 50 ns of power-down at a 0.7 V peak), ss_hot and ss_cold, and misses at ff_hot (11.5 µs). A deck of the three analog blocks with the sequencer's timing from sources shows, at the top code and tt, OUT moving away from VREF after RST falls, to −15 mV at 6 µs after it, and returning over tens of µs. With RST falling 6.5 µs after FAST instead of 0.2 µs, OUT stays within 1.3 mV of VREF. So the 79-unit line is still disturbed from FAST's fall, when the bypass gates of the sections that the code puts in the line turn off, as RST releases IN; the line's slowest mode, RC/π², is about 1.35 µs at this code. At ff_hot VREF is also 7.2 mV below its final value when FAST falls, and creeps with RF·CF. Neither has been fixed yet; the row stands in `signoff/pending`.
