@@ -53,6 +53,9 @@ def channel(setting, code, temp=None, cdet="4p", test_step=None, sense=False, ch
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
         f'.include "{ROOT}/benches/include/fixture.spice"',
+        # 1e14 Ohm from every node to ground, 10 fA at 1 V against the detector's 100 pA:
+        # without it the operating point failed in a mismatch sample at tt (sample 4)
+        ".option rshunt=1e14",
     ]
     if temp is not None:
         lines.append(f".temp {temp}")

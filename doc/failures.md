@@ -4,7 +4,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Bypass gates too weak at mid-rail at ss_cold
 
-At ss_cold the decay constant after a 0.7 V pulse was 1.7 % longer than after the trim pulse (decay bench, ss_cold, schematic, first-cut amplifier). The bypassed TRIM sections sit 24 units from IN at the nominal code, so their node rises to about 0.67 V during the decay. There the transmission gates of 0.5/0.13 um (NMOS) and 1/0.13 um (PMOS) reached 118 kOhm, because neither device is far above its threshold at 1.08 V and 0 C. The gates were widened to 3/0.13 um and 8/0.13 um, which keeps them below 11.4 kOhm from 0.2 to 1.05 V at ss_cold, and the difference fell to 0.23 %. Off, the wider gate still leaks less than 1 nA at ff_hot, about 0.7 GOhm across a section.
+At ss_cold the decay constant after a 0.7 V pulse was 1.7 % longer than after the trim pulse (decay bench, ss_cold, schematic, first-cut amplifier). The bypassed TRIM sections sit 24 units from IN at the nominal code, so their node rises to about 0.67 V during the decay. There the transmission gates of 0.5/0.13 um (NMOS) and 1/0.13 um (PMOS) reached 118 kOhm, because neither device is far above its threshold at 1.08 V and 0 C. The gates were widened to 3/0.13 um and 8/0.13 um, which keeps them below 11.4 kOhm from 0.2 to 1.05 V at ss_cold, and the difference fell to 0.23 %. Off, the wider gate still leaks less than 1 nA at ff_hot, about 0.7 GOhm across a section. The gates were later set to 4/0.13 um and 5/0.13 um to balance the charge they inject when they open (see the top-code wake-up below); they then measure at most 8.4 kOhm from 0.2 to 1.05 V at ss_cold, and the decay after a 0.7 V pulse is 0.33 % from that after the trim pulse there.
 
 ## Whole-circuit transients stopped at a clock edge
 
@@ -16,6 +16,10 @@ A charge tolerance of 1e-16 C (the default 1e-14 C is larger than any standard-c
 
 In the first whole-circuit pulse run (pulse bench, tt, schematic) OUT did not step up on the 100 fC pulse: IN sat 36 mV above VREF and OUT drifted down, with a gain of −0.03 mV/fC. A deck of the three analog blocks with the sequencer's timing from sources showed why: in power-down the clamps empty the 13 pF tail gate line and the 18 pF sink gate line, and at wake the 10 µA bias currents slew them for about 0.8 µs, longer than the 0.7 µs bypass window, so the lines were left far off and then crept through their 2 MΩ and 500 kΩ filters (time constants of 27 µs and 9 µs). The NMOS cascode line, fed from the tail line, stayed near 0 V, so no current flowed in the folding branches. The benches that start from an operating point never saw it. The fix adds a 0.2 µs kick timer that pulls the tail line down and the sink line up through 30 kΩ and 40 kΩ while the bypasses are on, and widens the bypass switches to 20/0.13 µm (10/0.13 µm on the cascode line). In the same deck OUT is now within 2 mV of its final value 0.9 µs after PD_N rises at tt; at ff_hot the shorter bypass window still leaves the tail line settling for tens of µs, with OUT moving by up to 15 mV, which the wake bench at every corner will judge.
 
-## Baseline off by up to 15 mV after a wake-up at the top code (open)
+## Baseline off by up to 15 mV after a wake-up at the top code
 
-The wake bench (2026-12-23, schematic) misses its 2 µs limit at every corner at the top code (RANGE 3, TRIM 15): 16.4 µs at tt, 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold. At the nominal code it meets the limit at tt (0.58 µs from a long power-down, 0.67 µs after 50 ns of power-down at a 0.7 V peak), ss_hot and ss_cold, and misses at ff_hot (11.5 µs). A deck of the three analog blocks with the sequencer's timing from sources shows, at the top code and tt, OUT moving away from VREF after RST falls, to −15 mV at 6 µs after it, and returning over tens of µs. With RST falling 6.5 µs after FAST instead of 0.2 µs, OUT stays within 1.3 mV of VREF. So the 79-unit line is still disturbed from FAST's fall, when the bypass gates of the sections that the code puts in the line turn off, as RST releases IN; the line's slowest mode, RC/π², is about 1.35 µs at this code. At ff_hot VREF is also 7.2 mV below its final value when FAST falls, and creeps with RF·CF. Neither has been fixed yet; the row stands in `signoff/pending`.
+The wake bench (2026-12-23, schematic) missed its 2 µs limit at every corner at the top code (RANGE 3, TRIM 15): 16.4 µs at tt, 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold. At the nominal code it met the limit at tt (0.58 µs from a long power-down, 0.67 µs after 50 ns of power-down at a 0.7 V peak), ss_hot and ss_cold, and missed at ff_hot (11.5 µs). A deck of the three analog blocks with the sequencer's timing from sources showed, at the top code and tt, OUT moving away from VREF after RST falls, to −15 mV 6 µs after it, and returning over tens of µs. With RST falling 6.5 µs after FAST instead of 0.2 µs, OUT stayed within 1.3 mV of VREF, so the 79-unit line was still disturbed from FAST's fall, when the bypass gates of the sections in the line turn off, as RST released IN. The disturbance scaled with the gates' size and changed sign with their NMOS to PMOS ratio: −25 mV with 1/8 µm, −15 mV with 3/8 µm, +11 mV with 3/1 µm. With 4/5 µm it stayed within 0.3 mV at tt. The gates are now 4/0.13 µm and 5/0.13 µm, and the wake bench meets the limit at tt (1.05 µs), ss_hot (1.10 µs) and ss_cold (0.89 µs).
+
+## Baseline settling to a leakage offset at ff_hot (open)
+
+At ff_hot the wake bench still misses: 49.75 µs at the top code and 11.5 µs at the nominal code (2026-12-23, schematic, gates of 4/5 µm). The reference channel in the same deck settles with OUT 24 mV below VREF at the nominal code and 20 mV below at the top code, which is a net current of about 2 nA into IN through the ladder; after RST falls the baseline approaches that offset with the ladder's resistance times Cf, 11 to 21 µs. VREF is also 7.2 mV below its final value when FAST falls. Which devices carry the current into IN has not been measured yet. The row stands in `signoff/pending`.
