@@ -22,4 +22,4 @@ The wake bench (2026-12-23, schematic) missed its 2 µs limit at every corner at
 
 ## Baseline settling to a leakage offset at ff_hot (open)
 
-At ff_hot the wake bench still misses: 49.75 µs at the top code and 11.5 µs at the nominal code (2026-12-23, schematic, gates of 4/5 µm). The reference channel in the same deck settles with OUT 24 mV below VREF at the nominal code and 20 mV below at the top code, which is a net current of about 2 nA into IN through the ladder; after RST falls the baseline approaches that offset with the ladder's resistance times Cf, 11 to 21 µs. VREF is also 7.2 mV below its final value when FAST falls. Which devices carry the current into IN has not been measured yet. The row stands in `signoff/pending`.
+At ff_hot the wake bench still misses: 49.75 µs at the top code and 11.5 µs at the nominal code (2026-12-23, schematic, gates of 4/5 µm). The reference channel in the same deck settles with OUT 24 mV below VREF at the nominal code and 20 mV below at the top code, which is a net current of 2.3 nA and 1 nA into the line on the IN side (the two codes disagree, so part of it may enter along the line); after RST falls the baseline approaches that offset with the ladder's resistance times Cf, 11 to 21 µs. VREF is also 7.2 mV below its final value when FAST falls. Which devices carry the current into IN has not been measured yet. The row stands in `signoff/pending`.
