@@ -24,29 +24,27 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-Figures at the typical corner (tt: 1.2 V, 27 C), each from one run of `signoff sim signoff/fulrest.toml BENCH --corner tt` on 2026-12-23, on the schematic: the transistor netlists of the three analog blocks with estimated wire loads and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. No block is drawn yet. A row whose limit belongs to another corner is judged there by `signoff run`; the figure below is its value at tt only, and `signoff/pending` lists every row not met at some corner.
+Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN), on the schematic: the transistor netlists of the three analog blocks with estimated wire loads and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. No block is drawn yet. Each row is run at the corners the specification gives it; the figure is the worst over them, with its corner. `signoff/pending` lists every row not met.
 
-| Row (bench) | Limit | Figure at tt |
+| Row (bench) | Limit | Figure (corner) |
 |---|---|---|
-| function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.999 mV/fC, decay 10.3 µs, READY 1.80 µs after EN |
-| function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 0.999 mV/fC |
-| wake: EN to baseline within 5 mV (wake) | 2 µs | 16.4 µs, missed (top code after 50 ns of power-down; nominal code 0.58 µs) |
-| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | 0.249 V |
-| stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 59.1° (worst, 4 pF) |
-| rise: 10 to 90 % of OUT (rise) | 200 ns at ss_hot | 137 ns |
-| inl: over the 0.7 V output range (inl) | 1 % at ss_cold | 0.019 % |
-| enc: CR-RC 1 µs, 4 pF detector (enc) | 450 e- at ss_hot | 377 e- |
-| enc_stretch (enc) | 350 e- at ss_hot | 377 e- (missed) |
-| decay_trimmed: after the trim procedure (trim) | 9.7 to 10.3 µs | 10.02 µs (worst of 1.08 and 1.32 V) |
-| decay_trimmed_mismatch: 8 mismatch samples (trim) | 9.7 to 10.3 µs | 10.09 µs (worst sample) |
-| decay_large_pulse: after 0.7 V against the trim pulse (decay) | within 1 % at ss_cold | −0.05 % |
-| ladder_noise: ladder against the closed form (ladder) | 15 % | 5.6 % |
-| pd_current: power-down, CLK running (pd) | 3 µA at ff_hot | 0.47 µA |
-| active_power (power) | 0.8 mW at tt | 0.619 mW |
+| function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.997 mV/fC (tt); decay 9.60 µs at the untrimmed nominal code, READY 1.80 µs after EN |
+| function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 0.904 mV/fC (ss_hot), 1.058 mV/fC at most |
+| wake: EN to baseline within 5 mV (wake) | 2 µs | 49.75 µs (ff_hot), missed; 1.05 µs at tt |
+| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | 0.226 V (ff_hot) |
+| stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 54.9° (ff_hot, 4 pF) |
+| rise: 10 to 90 % of OUT (rise) | 200 ns | 146.5 ns (ss_hot) |
+| inl: over the 0.7 V output range (inl) | 1 % | 0.012 % (ss_cold) |
+| enc: CR-RC 1 µs, 4 pF detector, trimmed code (enc) | 450 e- | 440.6 e- (ss_hot) |
+| enc_stretch (enc) | 350 e- | 440.6 e- (ss_hot), missed |
+| decay_trimmed: after the trim procedure (trim) | 9.7 to 10.3 µs | 10.06 µs (ff_hot, 1.08 V) |
+| decay_trimmed_mismatch: 8 mismatch samples (trim) | 9.7 to 10.3 µs | 10.11 µs (tt, sample 2) |
+| decay_large_pulse: after 0.7 V against the trim pulse (decay) | within 1 % | 0.33 % (ss_cold) |
+| ladder_noise: ladder against the closed form (ladder) | 15 % | 5.3 % (tt) |
+| pd_current: power-down, CLK running (pd) | 3 µA | 1.84 µA (ff_hot) |
+| active_power (power) | 0.8 mW | 0.619 mW (tt) |
 
-The same benches were run with `signoff sim ... --corner C` at the other corners of each row on the same day. The worst figures there: function 0.904 mV/fC at ss_hot and 1.062 at ff_hot (met); wake 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold (missed; at ff_hot the nominal code misses too, with 11.5 µs); stability 54.9° at ff_hot with 4 pF; rise 147 ns at ss_hot; INL 0.011 % at ss_cold; ENC 444.3 e- at ss_hot (met; the stretch goal of 350 e- is missed); decay after trim 10.16 µs at ff_hot; decay after a 0.7 V pulse 0.30 % from that after the trim pulse at ss_cold; power-down current 1.83 µA at ff_hot.
-
-`make run` runs the pulse bench (about 2 minutes of CPU) and the wake bench (about 13 minutes) at tt. The wake bench runs four wake-ups on transistors, and at about 2 s of CPU a clock cycle of the sequencer it takes far longer than the two minutes a bench should take.
+The whole sign-off took 12.5 minutes on 8 cores. `make run` runs the pulse bench (about 2 minutes) and the wake bench (about 13 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors, at about 2 s of CPU a clock cycle, and takes far longer than the two minutes a bench should take.
 
 ## Blocks
 
