@@ -9,7 +9,7 @@ XMINVP pd PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMINVN pd PD_N VSS VSS sg13_lv_nmos w=0.3u l=0.18u
 
 * Time the filter bypass after wake
-* 1 MOhm into 1 pF, about 0.7 us to the inverter threshold
+* 1.5 MOhm into 1 pF, about 0.8 us to the inverter threshold at tt (0.5 us at ff_hot, 1.3 us at ss_cold)
 XRSETTLE PD_N settle_rc VSS rhigh w=0.5u l=450u
 XCSETTLE settle_rc VSS cap_cmim w=25.8u l=25.8u
 * empties the timer at once in power-down, so a short power-down still restarts it
@@ -20,8 +20,8 @@ XMSETTLEP settle settle_rc VDD VDD sg13_lv_pmos w=0.5u l=1u
 XMSETTLEN settle settle_rc VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * Kick the filtered gate lines at wake
-* The filter capacitors are emptied in power-down and the 10 uA bias currents would take about 0.8 us to slew them, so resistors pull the lines toward their levels for the first 0.2 us, and the bypassed diodes finish the settling.
-* 300 kOhm into 1 pF, about 0.2 us to the inverter threshold
+* The filter capacitors are emptied in power-down and the 10 uA bias currents would take about 0.8 us to slew them, so resistors pull the lines toward their levels for the first 0.3 us, and the bypassed diodes finish the settling.
+* 440 kOhm into 1 pF, about 0.3 us to the NOR's threshold at tt (0.17 us at ff_hot, 0.41 us at ss_cold)
 XRKICK PD_N kick_rc VSS rhigh w=0.5u l=135u
 XCKICK kick_rc VSS cap_cmim w=25.8u l=25.8u
 * empties the timer at once in power-down
@@ -38,11 +38,11 @@ XMKICKN2 kick pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMKICKBP kick_n kick VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * minimum inverter
 XMKICKBN kick_n kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* 20 kOhm pulls the tail line down from VDD at about 40 uA
+* 15 kOhm pulls the tail line down from VDD, about 75 uA at first
 XRKTAIL tail_gate kick_tail VSS rppd w=1u l=60u
 * kick switch, on while the timer is low
 XMKTAIL kick_tail kick VSS VSS sg13_lv_nmos w=2u l=0.13u
-* 20 kOhm pulls the sink line up from VSS at about 40 uA
+* 21 kOhm pulls the sink line up from VSS, about 55 uA at first
 XRKSINK kick_sink sink_gate VSS rppd w=1u l=80u
 * kick switch
 XMKSINK kick_sink kick_n VDD VDD sg13_lv_pmos w=4u l=0.13u
@@ -54,12 +54,12 @@ XMBP BIASP BIASP VDD VDD sg13_lv_pmos w=6.4u l=2u
 XMBN BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Filter the tail and sink gate lines
-* The bias chain's noise would reach IN through the pair's gate capacitance, so both lines are low-passed near 10 kHz and bypassed for the first microsecond after wake.
-* 2 MOhm into the tail gate
+* The bias chain's noise would reach IN through the pair's gate capacitance, so the lines are low-passed at about 2 kHz (tail) and 17 kHz (sinks) and bypassed for about 0.8 us after wake at tt.
+* 5 MOhm into the tail gate
 XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=1544u
 * bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
 XMBYTAIL BIASP settle tail_gate VSS sg13_lv_nmos w=20u l=0.13u
-* 10 pF of gate to VDD, with the tail's own 3.4 pF
+* 12 pF of gate to VDD, with the tail's own 3.4 pF
 XCTAIL tail_gate VDD cap_cmim w=89.4u l=89.4u
 
 * 500 kOhm into the sink gates, small because NMOS gate leakage reaches 10 nA here at 85 C

@@ -14,7 +14,7 @@ A charge tolerance of 1e-16 C (the default 1e-14 C is larger than any standard-c
 
 ## Amplifier dead after a wake-up
 
-In the first whole-circuit pulse run (pulse bench, tt, schematic) OUT did not step up on the 100 fC pulse: IN sat 36 mV above VREF and OUT drifted down, with a gain of −0.03 mV/fC. A deck of the three analog blocks with the sequencer's timing from sources showed why: in power-down the clamps empty the 13 pF tail gate line and the 18 pF sink gate line, and at wake the 10 µA bias currents slew them for about 0.8 µs, longer than the 0.7 µs bypass window, so the lines were left far off and then crept through their 2 MΩ and 500 kΩ filters (time constants of 27 µs and 9 µs). The NMOS cascode line, fed from the tail line, stayed near 0 V, so no current flowed in the folding branches. The benches that start from an operating point never saw it. The fix adds a 0.2 µs kick timer that pulls the tail line down and the sink line up through 30 kΩ and 40 kΩ while the bypasses are on, and widens the bypass switches to 20/0.13 µm (10/0.13 µm on the cascode line). In the same deck OUT is now within 2 mV of its final value 0.9 µs after PD_N rises at tt; at ff_hot the shorter bypass window still leaves the tail line settling for tens of µs, with OUT moving by up to 15 mV, which the wake bench at every corner will judge.
+In the first whole-circuit pulse run (pulse bench, tt, schematic) OUT did not step up on the 100 fC pulse: IN sat 36 mV above VREF and OUT drifted down, with a gain of −0.03 mV/fC. A deck of the three analog blocks with the sequencer's timing from sources showed why: in power-down the clamps empty the 15 pF tail gate line and the 18 pF sink gate line, and at wake the 10 µA bias currents need about 0.8 µs to slew them. When the bypass window closed, 0.84 µs after PD_N rose at tt, the tail line was still 0.22 V above its level, and the lines then crept through their 5 MΩ and 500 kΩ filters (time constants of 77 µs and 9 µs). The NMOS cascode line, fed from the tail line, stayed near 0 V, so no current flowed in the folding branches. The benches that start from an operating point never saw it. The fix adds a kick timer of about 0.3 µs at tt that pulls the tail line down and the sink line up through 15 kΩ and 21 kΩ (rppd, at tt) while the bypasses are on, and widens the bypass switches to 20/0.13 µm (10/0.13 µm on the cascode line). In the same deck OUT is now within 2 mV of its final value 0.9 µs after PD_N rises at tt; at ff_hot the shorter bypass window still leaves the tail line settling for tens of µs, with OUT moving by up to 15 mV; the wake bench misses at ff_hot (see the last entry).
 
 ## Baseline off by up to 15 mV after a wake-up at the top code
 
