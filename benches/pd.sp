@@ -1,6 +1,7 @@
 Fulrest power-down current
 .include include/fixture.spice
 .include include/top_bench.spice
+
 * enable held low, clock running, host mirror on
 VEN EN_SOURCE 0 0
 REN EN_SOURCE EN 1k

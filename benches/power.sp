@@ -1,9 +1,9 @@
 Fulrest active power
 .include include/fixture.spice
 .include include/top_bench.spice
+
 * enable after 0.5 us of power-down, clock from 0.1 us before enable and left running
-* EN edges of 1 ns in quarter steps, like the clock's
-VEN EN_SOURCE 0 PWL(0 0 0.5u 0 {0.5u+0.25n} {vdd/4} {0.5u+0.5n} {vdd/2} {0.5u+0.75n} {3*vdd/4} {0.5u+1n} {vdd})
+XEN EN_SOURCE 0 host_step at=0.5u
 REN EN_SOURCE EN 1k
 XCLK CLK_SOURCE 0 host_clock start=0.4u cycles=1000
 RCLK CLK_SOURCE CLK 1k

@@ -5,8 +5,7 @@ Fulrest charge gain of the whole circuit after wake-up
 
 * enable after 0.5 us of power-down, 20 MHz clock from 0.1 us before enable
 * until a few cycles after READY
-* EN edges of 1 ns in quarter steps, like the clock's
-VEN EN_SOURCE 0 PWL(0 0 0.5u 0 {0.5u+0.25n} {vdd/4} {0.5u+0.5n} {vdd/2} {0.5u+0.75n} {3*vdd/4} {0.5u+1n} {vdd})
+XEN EN_SOURCE 0 host_step at=0.5u
 REN EN_SOURCE EN 1k
 XCLK CLK_SOURCE 0 host_clock start=0.4u cycles=42
 RCLK CLK_SOURCE CLK 1k

@@ -5,8 +5,9 @@ Fulrest wake-up from power-down
 
 * enable at 0.5 us after a long power-down, then a 50 ns power-down at the peak of a 0.7 V pulse
 * The host runs the clock from 0.1 us before each enable until READY, so the run stays short.
-* EN edges of 1 ns in quarter steps, like the clock's
-VEN EN_SOURCE 0 PWL(0 0 0.5u 0 {0.5u+0.25n} {vdd/4} {0.5u+0.5n} {vdd/2} {0.5u+0.75n} {3*vdd/4} {0.5u+1n} {vdd} 12.2u {vdd} {12.2u+0.25n} {3*vdd/4} {12.2u+0.5n} {vdd/2} {12.2u+0.75n} {vdd/4} {12.2u+1n} 0 12.25u 0 {12.25u+0.25n} {vdd/4} {12.25u+0.5n} {vdd/2} {12.25u+0.75n} {3*vdd/4} {12.25u+1n} {vdd})
+XEN_FIRST EN_SOURCE EN_DOWN host_step at=0.5u
+XEN_DOWN EN_DOWN EN_UP host_step at=12.2u swing=-1
+XEN_UP EN_UP 0 host_step at=12.25u
 REN EN_SOURCE EN 1k
 XCLK CLK_SOURCE CLK_SECOND host_clock start=0.4u cycles=42
 XCLK_SECOND CLK_SECOND 0 host_clock start=12.15u cycles={second_cycles}

@@ -21,14 +21,23 @@ Xbias IBIAS PD_N FAST VREF OUT BIASP BIASN VDD VSS fulrest_bias
 Xfbnet IN OUT TEST VREF RST FAST TRIM0 TRIM1 TRIM2 TRIM3 RANGE0 RANGE1 VDD VSS fulrest_fbnet
 .ends channel
 
-* host clock: 20 MHz, edges of 1 ns, a burst of a given number of cycles
-* Each edge is built from four quarter steps of 0.25 ns, so that ngspice keeps
-* a time point every 0.25 ns along it. The kit's MOS model has no Newton
-* limiting, and a single time step across a whole clock edge sends a flop's
-* Newton iterates off to infinity, which ends the run.
+* Host edges of 1 ns are built from four quarter steps of 0.25 ns, so that
+* ngspice keeps a time point every 0.25 ns along each. The kit's MOS model has
+* no Newton limiting, and a single time step across a whole clock edge sends a
+* flop's Newton iterates off to infinity, which ends the run.
+
+* host clock: 20 MHz, a burst of a given number of cycles
 .subckt host_clock PLUS MINUS start=0.4u cycles=42
 VQ1 PLUS Q1 PULSE(0 {vdd/4} {start} 0.25n 0.25n 24.75n 50n {cycles})
 VQ2 Q1 Q2 PULSE(0 {vdd/4} {start+0.25n} 0.25n 0.25n 24.75n 50n {cycles})
 VQ3 Q2 Q3 PULSE(0 {vdd/4} {start+0.5n} 0.25n 0.25n 24.75n 50n {cycles})
 VQ4 Q3 MINUS PULSE(0 {vdd/4} {start+0.75n} 0.25n 0.25n 24.75n 50n {cycles})
 .ends host_clock
+
+* one host edge at a given time, rising (swing=1) or falling (swing=-1)
+.subckt host_step PLUS MINUS at=0.5u swing=1
+VQ1 PLUS Q1 PWL(0 0 {at} 0 {at+0.25n} {swing*vdd/4})
+VQ2 Q1 Q2 PWL(0 0 {at+0.25n} 0 {at+0.5n} {swing*vdd/4})
+VQ3 Q2 Q3 PWL(0 0 {at+0.5n} 0 {at+0.75n} {swing*vdd/4})
+VQ4 Q3 MINUS PWL(0 0 {at+0.75n} 0 {at+1n} {swing*vdd/4})
+.ends host_step
