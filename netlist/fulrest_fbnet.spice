@@ -20,8 +20,8 @@ XR1_5 S1_4 S1_5 VSS rhigh w=0.5u l=82u
 XR1_6 S1_5 S1_6 VSS rhigh w=0.5u l=82u
 XR1_7 S1_6 S1_7 VSS rhigh w=0.5u l=82u
 XR1_8 S1_7 G1 VSS rhigh w=0.5u l=82u
-XTN1 IN BYP_RANGE1 G1 VSS sg13_lv_nmos w=4u l=0.13u  $ with the PMOS, at most 8.4 k (3 % of a unit) at ss_cold from 0.2 to 1.05 V; 4:5 is the ratio that left the least charge in the line when the gates open (analog blocks at tt, top code)
-XTP1 IN BYPN_RANGE1 G1 VDD sg13_lv_pmos w=5u l=0.13u
+XTN1 IN BYP_RANGE1 G1 VSS sg13_hv_nmos w=8u l=0.45u  $ RANGE1 sections are bypassed only all at once, so both ends sit at IN; thick oxide passes no gate current into the line
+XTP1 IN BYPN_RANGE1 G1 VDD sg13_hv_pmos w=4u l=0.4u  $ balances the NMOS charge when the gate opens
 
 XR2_1 G1 S2_1 VSS rhigh w=0.5u l=82u
 XR2_2 S2_1 S2_2 VSS rhigh w=0.5u l=82u
@@ -31,8 +31,8 @@ XR2_5 S2_4 S2_5 VSS rhigh w=0.5u l=82u
 XR2_6 S2_5 S2_6 VSS rhigh w=0.5u l=82u
 XR2_7 S2_6 S2_7 VSS rhigh w=0.5u l=82u
 XR2_8 S2_7 G2 VSS rhigh w=0.5u l=82u
-XTN2 G1 BYP_RANGE1 G2 VSS sg13_lv_nmos w=4u l=0.13u
-XTP2 G1 BYPN_RANGE1 G2 VDD sg13_lv_pmos w=5u l=0.13u
+XTN2 G1 BYP_RANGE1 G2 VSS sg13_hv_nmos w=8u l=0.45u
+XTP2 G1 BYPN_RANGE1 G2 VDD sg13_hv_pmos w=4u l=0.4u
 
 XR3_1 G2 S3_1 VSS rhigh w=0.5u l=82u
 XR3_2 S3_1 S3_2 VSS rhigh w=0.5u l=82u
@@ -42,8 +42,8 @@ XR3_5 S3_4 S3_5 VSS rhigh w=0.5u l=82u
 XR3_6 S3_5 S3_6 VSS rhigh w=0.5u l=82u
 XR3_7 S3_6 S3_7 VSS rhigh w=0.5u l=82u
 XR3_8 S3_7 G3 VSS rhigh w=0.5u l=82u
-XTN3 G2 BYP_RANGE1 G3 VSS sg13_lv_nmos w=4u l=0.13u
-XTP3 G2 BYPN_RANGE1 G3 VDD sg13_lv_pmos w=5u l=0.13u
+XTN3 G2 BYP_RANGE1 G3 VSS sg13_hv_nmos w=8u l=0.45u
+XTP3 G2 BYPN_RANGE1 G3 VDD sg13_hv_pmos w=4u l=0.4u
 
 XR4_1 G3 S4_1 VSS rhigh w=0.5u l=82u
 XR4_2 S4_1 S4_2 VSS rhigh w=0.5u l=82u
@@ -53,8 +53,8 @@ XR4_5 S4_4 S4_5 VSS rhigh w=0.5u l=82u
 XR4_6 S4_5 S4_6 VSS rhigh w=0.5u l=82u
 XR4_7 S4_6 S4_7 VSS rhigh w=0.5u l=82u
 XR4_8 S4_7 G4 VSS rhigh w=0.5u l=82u
-XTN4 G3 BYP_RANGE1 G4 VSS sg13_lv_nmos w=4u l=0.13u
-XTP4 G3 BYPN_RANGE1 G4 VDD sg13_lv_pmos w=5u l=0.13u
+XTN4 G3 BYP_RANGE1 G4 VSS sg13_hv_nmos w=8u l=0.45u
+XTP4 G3 BYPN_RANGE1 G4 VDD sg13_hv_pmos w=4u l=0.4u
 
 XR5_1 G4 S5_1 VSS rhigh w=0.5u l=82u
 XR5_2 S5_1 S5_2 VSS rhigh w=0.5u l=82u
@@ -64,8 +64,8 @@ XR5_5 S5_4 S5_5 VSS rhigh w=0.5u l=82u
 XR5_6 S5_5 S5_6 VSS rhigh w=0.5u l=82u
 XR5_7 S5_6 S5_7 VSS rhigh w=0.5u l=82u
 XR5_8 S5_7 G5 VSS rhigh w=0.5u l=82u
-XTN5 G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=4u l=0.13u
-XTP5 G4 BYPN_RANGE0 G5 VDD sg13_lv_pmos w=5u l=0.13u
+XTN5 G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=1.5u l=0.13u  $ narrow: an on NMOS passes about 90 pA/um of gate current into the line at ff_hot
+XTP5 G4 BYPN_RANGE0 G5 VDD sg13_lv_pmos w=6u l=0.13u  $ carries the upper half of the output range
 
 XR6_1 G5 S6_1 VSS rhigh w=0.5u l=82u
 XR6_2 S6_1 S6_2 VSS rhigh w=0.5u l=82u
@@ -75,8 +75,8 @@ XR6_5 S6_4 S6_5 VSS rhigh w=0.5u l=82u
 XR6_6 S6_5 S6_6 VSS rhigh w=0.5u l=82u
 XR6_7 S6_6 S6_7 VSS rhigh w=0.5u l=82u
 XR6_8 S6_7 G6 VSS rhigh w=0.5u l=82u
-XTN6 G5 BYP_RANGE0 G6 VSS sg13_lv_nmos w=4u l=0.13u
-XTP6 G5 BYPN_RANGE0 G6 VDD sg13_lv_pmos w=5u l=0.13u
+XTN6 G5 BYP_RANGE0 G6 VSS sg13_lv_nmos w=1.5u l=0.13u
+XTP6 G5 BYPN_RANGE0 G6 VDD sg13_lv_pmos w=6u l=0.13u
 
 XR7_1 G6 S7_1 VSS rhigh w=0.5u l=82u
 XR7_2 S7_1 S7_2 VSS rhigh w=0.5u l=82u
@@ -86,24 +86,24 @@ XR7_5 S7_4 S7_5 VSS rhigh w=0.5u l=82u
 XR7_6 S7_5 S7_6 VSS rhigh w=0.5u l=82u
 XR7_7 S7_6 S7_7 VSS rhigh w=0.5u l=82u
 XR7_8 S7_7 G7 VSS rhigh w=0.5u l=82u
-XTN7 G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=4u l=0.13u
-XTP7 G6 BYPN_TRIM3 G7 VDD sg13_lv_pmos w=5u l=0.13u
+XTN7 G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=1.5u l=0.13u
+XTP7 G6 BYPN_TRIM3 G7 VDD sg13_lv_pmos w=6u l=0.13u
 
 XR8_1 G7 S8_1 VSS rhigh w=0.5u l=82u
 XR8_2 S8_1 S8_2 VSS rhigh w=0.5u l=82u
 XR8_3 S8_2 S8_3 VSS rhigh w=0.5u l=82u
 XR8_4 S8_3 G8 VSS rhigh w=0.5u l=82u
-XTN8 G7 BYP_TRIM2 G8 VSS sg13_lv_nmos w=4u l=0.13u
-XTP8 G7 BYPN_TRIM2 G8 VDD sg13_lv_pmos w=5u l=0.13u
+XTN8 G7 BYP_TRIM2 G8 VSS sg13_lv_nmos w=1.5u l=0.13u
+XTP8 G7 BYPN_TRIM2 G8 VDD sg13_lv_pmos w=6u l=0.13u
 
 XR9_1 G8 S9_1 VSS rhigh w=0.5u l=82u
 XR9_2 S9_1 G9 VSS rhigh w=0.5u l=82u
-XTN9 G8 BYP_TRIM1 G9 VSS sg13_lv_nmos w=4u l=0.13u
-XTP9 G8 BYPN_TRIM1 G9 VDD sg13_lv_pmos w=5u l=0.13u
+XTN9 G8 BYP_TRIM1 G9 VSS sg13_lv_nmos w=1.5u l=0.13u
+XTP9 G8 BYPN_TRIM1 G9 VDD sg13_lv_pmos w=6u l=0.13u
 
 XR10_1 G9 G10 VSS rhigh w=0.5u l=82u
-XTN10 G9 BYP_TRIM0 G10 VSS sg13_lv_nmos w=4u l=0.13u
-XTP10 G9 BYPN_TRIM0 G10 VDD sg13_lv_pmos w=5u l=0.13u
+XTN10 G9 BYP_TRIM0 G10 VSS sg13_lv_nmos w=1.5u l=0.13u
+XTP10 G9 BYPN_TRIM0 G10 VDD sg13_lv_pmos w=6u l=0.13u
 
 * fixed units at the OUT end
 XRF1 G10 F1 VSS rhigh w=0.5u l=82u
@@ -125,46 +125,20 @@ XRF16 F15 OUT VSS rhigh w=0.5u l=82u
 
 * bypass drivers
 * A group is bypassed while its bit is low or FAST is high, so the line settles from both ends in reset.
-XFI1 FAST_N FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ static logic, minimum size
-XFI2 FAST_N FAST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRI1 RST_N RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRI2 RST_N RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM31 BYP_TRIM3 TRIM3 XTRIM3 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM32 XTRIM3 FAST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM33 BYP_TRIM3 TRIM3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM34 BYP_TRIM3 FAST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM35 BYPN_TRIM3 BYP_TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM36 BYPN_TRIM3 BYP_TRIM3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM21 BYP_TRIM2 TRIM2 XTRIM2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM22 XTRIM2 FAST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM23 BYP_TRIM2 TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM24 BYP_TRIM2 FAST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM25 BYPN_TRIM2 BYP_TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM26 BYPN_TRIM2 BYP_TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM11 BYP_TRIM1 TRIM1 XTRIM1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM12 XTRIM1 FAST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM13 BYP_TRIM1 TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM14 BYP_TRIM1 FAST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM15 BYPN_TRIM1 BYP_TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM16 BYPN_TRIM1 BYP_TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM01 BYP_TRIM0 TRIM0 XTRIM0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM02 XTRIM0 FAST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM03 BYP_TRIM0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM04 BYP_TRIM0 FAST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDTRIM05 BYPN_TRIM0 BYP_TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTRIM06 BYPN_TRIM0 BYP_TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDRANGE11 BYP_RANGE1 RANGE1 XRANGE1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRANGE12 XRANGE1 FAST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRANGE13 BYP_RANGE1 RANGE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDRANGE14 BYP_RANGE1 FAST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDRANGE15 BYPN_RANGE1 BYP_RANGE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRANGE16 BYPN_RANGE1 BYP_RANGE1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDRANGE01 BYP_RANGE0 RANGE0 XRANGE0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRANGE02 XRANGE0 FAST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRANGE03 BYP_RANGE0 RANGE0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDRANGE04 BYP_RANGE0 FAST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XDRANGE05 BYPN_RANGE0 BYP_RANGE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XDRANGE06 BYPN_RANGE0 BYP_RANGE0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XFASTN FAST_N FAST VDD VSS sg13g2_inv_1
+XRSTN RST_N RST VDD VSS sg13g2_inv_1
+XBYP_TRIM3 BYP_TRIM3 TRIM3 FAST_N VDD VSS sg13g2_nand2_1
+XBYPN_TRIM3 BYPN_TRIM3 BYP_TRIM3 VDD VSS sg13g2_inv_1
+XBYP_TRIM2 BYP_TRIM2 TRIM2 FAST_N VDD VSS sg13g2_nand2_1
+XBYPN_TRIM2 BYPN_TRIM2 BYP_TRIM2 VDD VSS sg13g2_inv_1
+XBYP_TRIM1 BYP_TRIM1 TRIM1 FAST_N VDD VSS sg13g2_nand2_1
+XBYPN_TRIM1 BYPN_TRIM1 BYP_TRIM1 VDD VSS sg13g2_inv_1
+XBYP_TRIM0 BYP_TRIM0 TRIM0 FAST_N VDD VSS sg13g2_nand2_1
+XBYPN_TRIM0 BYPN_TRIM0 BYP_TRIM0 VDD VSS sg13g2_inv_1
+XBYP_RANGE1 BYP_RANGE1 RANGE1 FAST_N VDD VSS sg13g2_nand2_1
+XBYPN_RANGE1 BYPN_RANGE1 BYP_RANGE1 VDD VSS sg13g2_inv_1
+XBYP_RANGE0 BYP_RANGE0 RANGE0 FAST_N VDD VSS sg13g2_nand2_1
+XBYPN_RANGE0 BYPN_RANGE0 BYP_RANGE0 VDD VSS sg13g2_inv_1
 
 * wire loads
 XWIN IN VSS cparasitic c=20f  $ input net with the plates' feeds
