@@ -24,8 +24,8 @@ RTRIM1 LOW TRIM1 1k
 RTRIM0 LOW TRIM0 1k
 
 * blocks, with the loop broken at the amplifier output
-Xota VREF IN DRIVE BIASP BIASN PD_N VDD 0 fulrest_ota
-Xbias IBIAS PD_N FAST VREF OUT BIASP BIASN VDD 0 fulrest_bias
+Xota VREF IN DRIVE BIASP BIASN PD_N FAST GEN VDD 0 fulrest_ota
+Xbias IBIAS PD_N FAST VREF GEN OUT BIASP BIASN VDD 0 fulrest_bias
 Xfbnet IN OUT TEST VREF RST FAST TRIM0 TRIM1 TRIM2 TRIM3 RANGE0 RANGE1 VDD 0 fulrest_fbnet
 Xdetector IN 0 detector cdet={cdet}
 CLOAD OUT 0 2p

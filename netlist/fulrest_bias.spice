@@ -1,6 +1,6 @@
 * Fulrest bias and reference
 
-.subckt fulrest_bias IBIAS PD_N FAST VREF OUT BIASP BIASN VDD VSS
+.subckt fulrest_bias IBIAS PD_N FAST VREF GEN OUT BIASP BIASN VDD VSS
 
 * Buffer power-down and bypass controls
 * minimum inverter, 0.18u long to cut leakage at ff 85 C
@@ -49,9 +49,9 @@ XMNDN ngate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Generate the reference
 * 22 units for 55 uA, the least current that gives 0.25 V from 5 kOhm or less at ss
-XMPGEN gen pgate VDD VDD sg13_lv_pmos w=30.8u l=1.4u ng=22
+XMPGEN GEN pgate VDD VDD sg13_lv_pmos w=30.8u l=1.4u ng=22
 * 4.17 kOhm at tt, rppd for its 10 percent spread and low TC
-XRGEN gen gen_foot VSS rppd w=2u l=32u
+XRGEN GEN gen_foot VSS rppd w=2u l=32u
 * opens the resistor in power-down, wide so its drop is a few mV
 XMGEN gen_foot en VSS VSS sg13_lv_nmos w=10u l=0.18u ng=2
 
@@ -68,18 +68,18 @@ XRKT7 keep6 keep7 VSS rhigh w=0.5u l=60u
 XRKT8 keep7 keep8 VSS rhigh w=0.5u l=60u
 XRKT9 keep8 keep9 VSS rhigh w=0.5u l=60u
 XRKT10 keep9 keep10 VSS rhigh w=0.5u l=60u
-XRKT11 keep10 gen VSS rhigh w=0.5u l=60u
-XRKB1 gen keep12 VSS rhigh w=0.5u l=60u
+XRKT11 keep10 GEN VSS rhigh w=0.5u l=60u
+XRKB1 GEN keep12 VSS rhigh w=0.5u l=60u
 XRKB2 keep12 keep13 VSS rhigh w=0.5u l=60u
 XRKB3 keep13 VSS VSS rhigh w=0.5u l=60u
 
 * Park OUT on the keeper in power-down
 * small, so OUT sees about 0.5 fF in active mode
-XMOUT OUT pd gen VSS sg13_lv_nmos w=0.5u l=0.5u
+XMOUT OUT pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * Filter the reference
 * 45 units of 266 kOhm for RF of 12 MOhm, RF*CF^2 = 1.23e-14 Ohm*F^2 at tt
-XRF1 gen filter1 VSS rhigh w=0.5u l=82u
+XRF1 GEN filter1 VSS rhigh w=0.5u l=82u
 XRF2 filter1 filter2 VSS rhigh w=0.5u l=82u
 XRF3 filter2 filter3 VSS rhigh w=0.5u l=82u
 XRF4 filter3 filter4 VSS rhigh w=0.5u l=82u
@@ -130,9 +130,9 @@ XCF2 VREF VSS cap_cmim w=73u l=73u
 XCF3 VREF VSS cap_cmim w=73u l=73u
 XCF4 VREF VSS cap_cmim w=73u l=73u
 * about 250 Ohm at 0.25 V (460 Ohm at ss), small against the source
-XMBYN gen fast_on VREF VSS sg13_lv_nmos w=4u l=0.13u
+XMBYN GEN fast_on VREF VSS sg13_lv_nmos w=4u l=0.13u
 * completes the gate, mostly off at 0.25 V
-XMBYP gen fast_n VREF VDD sg13_lv_pmos w=2u l=0.13u
+XMBYP GEN fast_n VREF VDD sg13_lv_pmos w=2u l=0.13u
 
 * Estimate wire loads
 XCWPGATE pgate VSS cparasitic c=8f
@@ -140,7 +140,7 @@ XCWNGATE ngate VSS cparasitic c=4f
 XCWIBIAS IBIAS VSS cparasitic c=5f
 XCWBIASN BIASN VSS cparasitic c=5f
 XCWBIASP BIASP VSS cparasitic c=5f
-XCWGEN gen VSS cparasitic c=10f
+XCWGEN GEN VSS cparasitic c=10f
 XCWVREF VREF VSS cparasitic c=5f
 XCWOUT OUT VSS cparasitic c=1f
 XCWPD pd VSS cparasitic c=3f

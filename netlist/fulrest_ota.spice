@@ -1,23 +1,12 @@
 * Fulrest amplifier
 
-.subckt fulrest_ota INP INM OUT BIASP BIASN PD_N VDD VSS
+.subckt fulrest_ota INP INM OUT BIASP BIASN PD_N FAST GEN VDD VSS
 
 * Buffer power-down
 * minimum inverter, 0.18u long to cut leakage at ff 85 C
 XMINVP pd PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 * minimum inverter
 XMINVN pd PD_N VSS VSS sg13_lv_nmos w=0.3u l=0.18u
-
-* Time the filter bypass after wake
-* 1.5 MOhm into 1 pF, about 0.8 us to the inverter threshold at tt (0.5 us at ff_hot, 1.3 us at ss_cold)
-XRSETTLE PD_N settle_rc VSS rhigh w=0.5u l=450u
-XCSETTLE settle_rc VSS cap_cmim w=25.8u l=25.8u
-* empties the timer at once in power-down, so a short power-down still restarts it
-XMSETTLEDN settle_rc pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
-* minimum inverter, long so the slow edge draws little crowbar current
-XMSETTLEP settle settle_rc VDD VDD sg13_lv_pmos w=0.5u l=1u
-* minimum inverter, long so the slow edge draws little crowbar current
-XMSETTLEN settle settle_rc VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * Kick the filtered gate lines at wake
 * The filter capacitors are emptied in power-down and the 10 uA bias currents would take about 0.8 us to slew them, so resistors pull the lines toward their levels for the first 0.3 us, and the bypassed diodes finish the settling.
@@ -54,18 +43,19 @@ XMBP BIASP BIASP VDD VDD sg13_lv_pmos w=6.4u l=2u
 XMBN BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Filter the tail and sink gate lines
-* The bias chain's noise would reach IN through the pair's gate capacitance, so the lines are low-passed at about 2 kHz (tail) and 17 kHz (sinks) and bypassed for about 0.8 us after wake at tt.
+* The bias chain's noise would reach IN through the pair's gate capacitance, so the lines are low-passed at about 2 kHz (tail) and 17 kHz (sinks).
+* The sequencer's FAST bypasses them in power-down and for 20 clock cycles after wake, so the window is the same at every corner.
 * 5 MOhm into the tail gate
 XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=1544u
 * bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
-XMBYTAIL BIASP settle tail_gate VSS sg13_lv_nmos w=20u l=0.13u
+XMBYTAIL BIASP FAST tail_gate VSS sg13_lv_nmos w=20u l=0.13u
 * 12 pF of gate to VDD, with the tail's own 3.4 pF
 XCTAIL tail_gate VDD cap_cmim w=89.4u l=89.4u
 
 * 500 kOhm into the sink gates, small because NMOS gate leakage reaches 10 nA here at 85 C
 XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=155u
 * bypass while settling, short and wide like the tail's
-XMBYSINK BIASN settle sink_gate VSS sg13_lv_nmos w=20u l=0.13u
+XMBYSINK BIASN FAST sink_gate VSS sg13_lv_nmos w=20u l=0.13u
 * 12 pF, with the sinks' own 6.4 pF
 XCSINK sink_gate VSS cap_cmim w=89.4u l=89.4u
 
@@ -151,7 +141,7 @@ XMCN cascode_diode cascode_diode VSS VSS sg13_lv_nmos w=1u l=4u
 * 2 MOhm into 4 pF, so the source's noise stays off the cascode gates
 XRFCN cascode_diode cascode_n VSS rhigh w=0.5u l=618u
 * bypass while settling, short so the 5 uA diode charges the line within the window
-XMBYCN cascode_diode settle cascode_n VSS sg13_lv_nmos w=10u l=0.13u
+XMBYCN cascode_diode FAST cascode_n VSS sg13_lv_nmos w=10u l=0.13u
 * filter capacitor
 XCFCN cascode_n VSS cap_cmim w=51.6u l=51.6u
 * half a unit of the BIASN diode for 5 uA
@@ -177,6 +167,31 @@ XMOFFCN cascode_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFCD cascode_diode pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+
+* Cancel the input gate current
+* The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
+* replica of the pair at its bias, no channel current with drain on source; 0.6 of a side, for the source and drain overlaps that both pass current here
+XMREP common replica common common sg13_lv_pmos w=600u l=0.5u ng=60
+* holds the replica gate at the reference while FAST is high, because the common node kicks it by about 0.3 V when the tail starts
+XMREPCL replica FAST GEN VSS sg13_lv_nmos w=0.5u l=0.5u
+* sense amplifier tail, a unit of the BIASP diode for 10 uA
+XMSTAIL sense_tail tail_gate VDD VDD sg13_lv_pmos w=6.4u l=2u
+* input on the replica gate
+XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
+* input on the unfiltered reference, because sensing VREF itself through its filter closes a positive loop
+XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
+* mirror load
+XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=2u l=2u
+* mirror load, output to the cancelling gates
+XMSD cancel sense_diode VSS VSS sg13_lv_nmos w=2u l=2u
+* sinks the replica's gate current and closes the loop
+XMSINK replica cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
+* copies it off the inverting input
+XMCIN INM cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
+* copies it off the non-inverting input
+XMCREF INP cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
+* pulls the cancelling gates to VSS in power-down
+XMOFFCAN cancel pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Estimate wire loads
 XCWINM INM VSS cparasitic c=20f
