@@ -7,10 +7,10 @@ import numpy as np
 
 from . import simulate
 from .decay import fit_decay
-from .enc import enc, shot_noise_enc
+from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
 from .ladder import NOMINAL
 from .trim import trim
-from .waveform import WaveformError, read_spectrum, read_waveform
+from .waveform import WaveformError, read_raw, read_spectrum, read_waveform
 
 STEP_TIME = 2e-6
 STEP_VOLTS = 1.0
@@ -65,14 +65,36 @@ def run_enc(setting):
     code = result.code
     print(f"enc: noise of the schematic ladder at {code}, {setting.temp:g} C", flush=True)
     lines = simulate.channel(setting, code, sense=True)
+
+    # The summary of one point keeps every noise source's own spectrum. The plot is written as ASCII
+    # and read by column, because the kit's PSP model gives two sources the same name. Keep the
+    # default sparse solver, since ngspice 45 refuses .noise under KLU.
     lines += [".control", "ac dec 40 10 200meg", "wrdata transfer.txt v(OUT)",
-              "noise v(OUT) ISIGNAL dec 40 10 200meg", "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
+              "noise v(OUT) ISIGNAL dec 40 10 200meg 1", "setplot noise1", "wrdata noise.txt onoise_spectrum",
+              "set filetype=ascii", "write sources.raw all", ".endc", ".end"]
     simulate.run("\n".join(lines) + "\n", setting.folder, "enc")
     transfer = read_spectrum(setting.folder / "transfer.txt", 3)
     noise = read_spectrum(setting.folder / "noise.txt", 2)
-    circuit = enc(noise[:, 0], noise[:, 1], transfer[:, 0], transfer[:, 1] + 1j * transfer[:, 2])
+    names, columns = read_raw(setting.folder / "sources.raw")
+
+    # total from the summed output noise
+    transimpedance = transfer[:, 1] + 1j * transfer[:, 2]
+    circuit = enc(noise[:, 0], noise[:, 1], transfer[:, 0], transimpedance)
+
+    # break it down by device group
+    if names[0] != "frequency" or len(columns) != len(noise) or not np.allclose(columns[:, 0], noise[:, 0], rtol=1e-9):
+        raise WaveformError("the noise sources are not on the frequencies of the output noise")
+    check_poly_resistors(names)
+    peak = charge_peak(transfer[:, 0], transimpedance, SHAPING)
+    groups, total = breakdown(columns[:, 0], names, columns, peak)
+    for name, electrons in groups.items():
+        print(f"enc: group {name}: {electrons:.1f} e-")
+    print(f"enc: {total:.1f} e- from the sources, {circuit:.1f} e- from the summed output noise")
+    check_total(total, circuit)
+
+    # add the detector's leakage
     leakage = shot_noise_enc(LEAKAGE)
-    print(f"enc: {circuit:.1f} e- from .noise, {leakage:.1f} e- from the shot noise of the detector's leakage")
+    print(f"enc: {leakage:.1f} e- from the shot noise of the detector's leakage")
     print(f"enc_e = {np.hypot(circuit, leakage):.1f}")
 
 
