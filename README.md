@@ -46,6 +46,31 @@ Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean c
 
 The whole sign-off took 12.5 minutes on 8 cores. `make run` runs the pulse bench (about 2 minutes) and the wake bench (about 13 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors, at about 2 s of CPU a clock cycle, and takes far longer than the two minutes a bench should take.
 
+## ENC by device group
+
+The enc bench prints the ENC of each device group ahead of `enc_e`. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does, so a device added later is still counted. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them. The detector's leakage shot noise is printed on its own line and added to the circuit's ENC in power.
+
+The figures below come from `signoff sim signoff/fulrest.toml enc` at tt and ss_hot on the schematic, at the code the trim procedure chose (RANGE 1 TRIM 9 at tt, RANGE 0 TRIM 13 at ss_hot). The runs took 11 s at tt and 15 s at ss_hot. The Results table above was run before the latest change to the feedback network's bypass gates, and its ss_hot figure (440.6 e-) differs from the 439.9 e- here.
+
+| Group | Devices | tt (e-) | ss_hot (e-) |
+|---|---|---|---|
+| feedback ladder | rhigh units of fulrest_fbnet | 264.7 | 305.0 |
+| input pair | XM1, XM2 | 208.7 | 249.9 |
+| tail | XMTAIL | 34.5 | 40.9 |
+| folding sinks | XM5, XM6 | 95.6 | 118.9 |
+| PMOS mirror and cascodes | XM7 to XM12, XRT1, XRT2 | 63.2 | 80.9 |
+| filtered bias lines | filter resistors and capacitors, bypasses, kick switches, XMBP, XMBN, cascode bias | 69.3 | 65.5 |
+| bypass gates, reset and IN | MOS devices of fulrest_fbnet | 22.8 | 72.2 |
+| VREF generator and filter | XRGEN, XMPGEN, XMGEN, XRF1 to XRF45, XCF1 to XCF4, XMBYN, XMBYP, keeper | 45.3 | 44.6 |
+| bias mirrors | mirrors and input switch of fulrest_bias | 40.4 | 41.2 |
+| host bias mirror | the fixture's mirror that draws IBIAS | 33.6 | 32.4 |
+| output stage | output devices, class-AB control and stacks, compensation | 10.4 | 16.3 |
+| the rest | power-down clamps, timers, inverters, fixture resistors | 1.4 | 1.9 |
+| circuit, from the sources | | 371.7 | 438.6 |
+| circuit, from the summed output noise | | 371.7 | 438.6 |
+| detector leakage shot noise | | 34.0 | 34.0 |
+| enc_e | | 373.3 | 439.9 |
+
 ## Blocks
 
 | Block | Source | Contents |
