@@ -78,7 +78,7 @@ XRKB3 keep13 VSS VSS rhigh w=0.5u l=60u
 XMOUT OUT pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * Filter the reference
-* 45 units of 266 kOhm for RF of 12 MOhm, RF*CF^2 = 1.23e-14 Ohm*F^2 at tt
+* 20 units of 266 kOhm for RF of 5.3 MOhm and seven 8 pF plates for CF of 56 pF, RF*CF^2 = 1.67e-14 Ohm*F^2 at tt
 XRF1 GEN filter1 VSS rhigh w=0.5u l=82u
 XRF2 filter1 filter2 VSS rhigh w=0.5u l=82u
 XRF3 filter2 filter3 VSS rhigh w=0.5u l=82u
@@ -98,37 +98,14 @@ XRF16 filter15 filter16 VSS rhigh w=0.5u l=82u
 XRF17 filter16 filter17 VSS rhigh w=0.5u l=82u
 XRF18 filter17 filter18 VSS rhigh w=0.5u l=82u
 XRF19 filter18 filter19 VSS rhigh w=0.5u l=82u
-XRF20 filter19 filter20 VSS rhigh w=0.5u l=82u
-XRF21 filter20 filter21 VSS rhigh w=0.5u l=82u
-XRF22 filter21 filter22 VSS rhigh w=0.5u l=82u
-XRF23 filter22 filter23 VSS rhigh w=0.5u l=82u
-XRF24 filter23 filter24 VSS rhigh w=0.5u l=82u
-XRF25 filter24 filter25 VSS rhigh w=0.5u l=82u
-XRF26 filter25 filter26 VSS rhigh w=0.5u l=82u
-XRF27 filter26 filter27 VSS rhigh w=0.5u l=82u
-XRF28 filter27 filter28 VSS rhigh w=0.5u l=82u
-XRF29 filter28 filter29 VSS rhigh w=0.5u l=82u
-XRF30 filter29 filter30 VSS rhigh w=0.5u l=82u
-XRF31 filter30 filter31 VSS rhigh w=0.5u l=82u
-XRF32 filter31 filter32 VSS rhigh w=0.5u l=82u
-XRF33 filter32 filter33 VSS rhigh w=0.5u l=82u
-XRF34 filter33 filter34 VSS rhigh w=0.5u l=82u
-XRF35 filter34 filter35 VSS rhigh w=0.5u l=82u
-XRF36 filter35 filter36 VSS rhigh w=0.5u l=82u
-XRF37 filter36 filter37 VSS rhigh w=0.5u l=82u
-XRF38 filter37 filter38 VSS rhigh w=0.5u l=82u
-XRF39 filter38 filter39 VSS rhigh w=0.5u l=82u
-XRF40 filter39 filter40 VSS rhigh w=0.5u l=82u
-XRF41 filter40 filter41 VSS rhigh w=0.5u l=82u
-XRF42 filter41 filter42 VSS rhigh w=0.5u l=82u
-XRF43 filter42 filter43 VSS rhigh w=0.5u l=82u
-XRF44 filter43 filter44 VSS rhigh w=0.5u l=82u
-XRF45 filter44 VREF VSS rhigh w=0.5u l=82u
-* four 8 pF plates for CF of 32 pF
+XRF20 filter19 VREF VSS rhigh w=0.5u l=82u
 XCF1 VREF VSS cap_cmim w=73u l=73u
 XCF2 VREF VSS cap_cmim w=73u l=73u
 XCF3 VREF VSS cap_cmim w=73u l=73u
 XCF4 VREF VSS cap_cmim w=73u l=73u
+XCF5 VREF VSS cap_cmim w=73u l=73u
+XCF6 VREF VSS cap_cmim w=73u l=73u
+XCF7 VREF VSS cap_cmim w=73u l=73u
 * about 250 Ohm at 0.25 V (460 Ohm at ss), small against the source
 XMBYN GEN fast_on VREF VSS sg13_lv_nmos w=4u l=0.13u
 * completes the gate, mostly off at 0.25 V

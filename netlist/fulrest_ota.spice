@@ -170,28 +170,39 @@ XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Cancel the input gate current
 * The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
-* replica of the pair at its bias, no channel current with drain on source; 0.6 of a side, for the source and drain overlaps that both pass current here
-XMREP common replica common common sg13_lv_pmos w=600u l=0.5u ng=60
-* holds the replica gate at the reference while FAST is high, because the common node kicks it by about 0.3 V when the tail starts
+* replica of the pair at its bias, no channel current with drain on source; 0.6 of a side, because both overlaps pass current here, and short, because the overlaps carry most of it and the loop's speed goes as the replica's gate current over its capacitance
+XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=600u l=0.13u ng=60
+* The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the 1.2 pF replica gate down, and only the nA gate current would pull it back.
+* 2 MOhm, 2 mV of drop at ff_hot
+XRREP common replica_source VSS rhigh w=0.5u l=616u
+* 4 pF, about 8 us, so the resistor's own noise stays off the replica gate in the shaper's band
+XCREP replica_source VSS cap_cmim w=51.6u l=51.6u
+* bypass while FAST is high; a gate, because the node sits near 0.67 V at ss_cold
+XMREPBY common FAST replica_source VSS sg13_lv_nmos w=2u l=0.13u
+XMREPBYP common fast_n replica_source VDD sg13_lv_pmos w=2u l=0.13u
+* minimum inverter for the bypass PMOS
+XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* holds the replica gate at the reference while FAST is high, through the jump of the common node at wake
 XMREPCL replica FAST GEN VSS sg13_lv_nmos w=0.5u l=0.5u
 * sense amplifier tail, a unit of the BIASP diode for 10 uA
 XMSTAIL sense_tail tail_gate VDD VDD sg13_lv_pmos w=6.4u l=2u
-* input on the replica gate
-XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
+* input on the replica gate, large for low flicker noise, because the loop turns its noise into current through the replica's capacitance
+XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=16u l=4u
 * input on the unfiltered reference, because sensing VREF itself through its filter closes a positive loop
-XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
+XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=16u l=4u
 * mirror load
 XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=2u l=2u
 * mirror load, output to the cancelling gates
 XMSD cancel sense_diode VSS VSS sg13_lv_nmos w=2u l=2u
-* sinks the replica's gate current and closes the loop
+* sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
 XMSINK replica cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
 * copies it off the inverting input
 XMCIN INM cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
-* copies it off the non-inverting input
-XMCREF INP cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
-* pulls the cancelling gates to VSS in power-down
-XMOFFCAN cancel pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+* copies it off the non-inverting input, 5/6 of the sink because the sense input on the replica gate adds its own gate current there
+XMCREF INP cancel VSS VSS sg13_hv_nmos w=0.5u l=4u
+* pulls the cancelling gates to VSS while FAST is high, so the sink draws nothing through the replica clamp from the reference
+XMOFFCAN cancel FAST VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Estimate wire loads
 XCWINM INM VSS cparasitic c=20f

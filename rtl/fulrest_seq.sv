@@ -10,8 +10,8 @@ module fulrest_seq (
 );
 
     // Event edges, counted in clock edges after EN rises
-    localparam int unsigned FAST_EDGE  = 20;
-    localparam int unsigned RST_EDGE   = 24;
+    localparam int unsigned FAST_EDGE  = 24;
+    localparam int unsigned RST_EDGE   = 26;
     localparam int unsigned READY_EDGE = 36;
 
     // Two edges in the synchroniser and one in the output register
