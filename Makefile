@@ -6,8 +6,9 @@ export PDK_ROOT
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ_BUILD := build/seq
 SEQ_PORTS := CLK EN PD_N RST FAST READY
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all seq run test clean $(SEQ_BUILD)/fulrest_seq.spice
+.PHONY: all seq layout run test clean $(SEQ_BUILD)/fulrest_seq.spice
 
 all: seq
 
@@ -23,6 +24,10 @@ clean:
 	rm -rf build
 
 seq: $(SEQ_BUILD)/fulrest_seq.spice
+
+# Draw the feedback network from the kit's PCells into build/layout
+layout:
+	$(KLAYOUT) -zz -r layout/fulrest_fbnet.py
 
 # Synthesise the sequencer and write its transistor-level subcircuit
 # abc hangs with a long TMPDIR, so Yosys runs with TMPDIR=/tmp.
