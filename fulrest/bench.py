@@ -63,7 +63,7 @@ def run_decay(setting):
 def run_enc(setting):
     result = trimmed(setting)
     code = result.code
-    print(f"enc: noise of the schematic ladder at {code}, {setting.temp:g} C", flush=True)
+    print(f"enc: noise of the channel at {code}, {setting.temp:g} C", flush=True)
     lines = simulate.channel(setting, code, sense=True)
     lines += [".control", "ac dec 40 10 200meg", "wrdata transfer.txt v(OUT)",
               "noise v(OUT) ISIGNAL dec 40 10 200meg", "setplot noise1", "wrdata noise.txt onoise_spectrum", ".endc", ".end"]

@@ -139,9 +139,4 @@ XBYP_RANGE1 BYP_RANGE1 RANGE1 FAST_N VDD VSS sg13g2_nand2_1
 XBYPN_RANGE1 BYPN_RANGE1 BYP_RANGE1 VDD VSS sg13g2_inv_1
 XBYP_RANGE0 BYP_RANGE0 RANGE0 FAST_N VDD VSS sg13g2_nand2_1
 XBYPN_RANGE0 BYPN_RANGE0 BYP_RANGE0 VDD VSS sg13g2_inv_1
-
-* wire loads
-XWIN IN VSS cparasitic c=20f  $ input net with the plates' feeds
-XWOUT OUT VSS cparasitic c=15f
-XWMID MID VSS cparasitic c=1f
 .ends fulrest_fbnet
