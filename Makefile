@@ -8,7 +8,7 @@ SEQ_BUILD := build/seq
 SEQ_PORTS := CLK EN PD_N RST FAST READY
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all seq layout run test clean $(SEQ_BUILD)/fulrest_seq.spice
+.PHONY: all seq layout layout-plot run test clean $(SEQ_BUILD)/fulrest_seq.spice
 
 all: seq
 
@@ -28,6 +28,10 @@ seq: $(SEQ_BUILD)/fulrest_seq.spice
 # Draw the feedback network from the kit's PCells into build/layout
 layout:
 	$(KLAYOUT) -zz -r layout/fulrest_fbnet.py
+
+# Regenerate the committed picture of the layout
+layout-plot: layout
+	$(KLAYOUT) -zz -r layout/plot_layout.py
 
 # Synthesise the sequencer and write its transistor-level subcircuit
 # abc hangs with a long TMPDIR, so Yosys runs with TMPDIR=/tmp.
