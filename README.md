@@ -24,7 +24,7 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN), on the schematic: the transistor netlists of the three analog blocks with estimated wire loads and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. No block is drawn yet. Each row is run at the corners the specification gives it; the figure is the worst over them, with its corner. `signoff/pending` lists every row not met.
+Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN), on the schematic: the transistor netlists of the three analog blocks with estimated wire loads and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. No block was drawn at the time, and that run has not been repeated since the feedback network was drawn (see Layout). Each row is run at the corners the specification gives it; the figure is the worst over them, with its corner. `signoff/pending` lists every row not met.
 
 | Row (bench) | Limit | Figure (corner) |
 |---|---|---|
@@ -73,13 +73,36 @@ The whole sign-off took 12.5 minutes on 8 cores. `make run` runs the pulse bench
 
 The feedback resistance is N = 16 + 16·RANGE + TRIM units of about 266 kΩ. The decay constant is set in production by `fulrest.trim`, which injects a test charge through TEST, fits the decay, computes the code from the ladder's expression and measures once more to correct it.
 
+## Layout
+
+The feedback network is the only block drawn so far. `layout/fulrest_fbnet.py` draws it from the kit's PCells and standard cells, and takes every device and size from `netlist/fulrest_fbnet.spice`, so a size change in the schematic needs no change of the script. Draw it into `build/layout/fulrest_fbnet.gds` with:
+
+```
+make layout
+```
+
+![Layout of the feedback network](doc/fulrest_fbnet_layout.png)
+
+The 79 rhigh units stand side by side as straight strips, with two dummy strips at each end tied to VSS, and Metal1 jumpers join them in ladder order. Each bypass gate sits under the start of its section, and the gates of the three trim sections follow one another under the fixed units. The reset T-switch, Cf and CINJ sit beside the IN end. The drivers are abutted kit cells in one row at the lower left. Source and drain nets run on Metal2 bars above the transistor row, and gate nets on Metal3 tracks below it. `make layout-plot` regenerates the picture.
+
+Check the block alone with `signoff run signoff/fulrest_fbnet.toml`, which runs the kit's DRC deck, LVS, capacitance extraction, the ladder noise row on the extracted netlist and the planted layout fault. `signoff extract signoff/fulrest_fbnet.toml fulrest_fbnet` takes a few seconds and is the quick check of LVS. `signoff/fulrest.toml` names the layout, so every bench of the whole circuit simulates the extracted feedback network, while the amplifier and the bias network are still simulated from their schematics. The schematic of the feedback network therefore carries no wire-load estimates.
+
+| Figure | Value |
+|---|---|
+| Size | 119.8 µm × 112.2 µm (13,438 µm²) |
+| DRC, kit deck | 0 errors |
+| LVS | matched |
+| Wiring capacitance of IN, OUT and MID | 10.9 fF, 24.0 fF and 1.6 fF to all other nets |
+| IN to OUT, beside Cf | 2.3 fF |
+| Ladder noise against the closed form at tt | 4.71 % extracted, 1.75 % on the schematic (at most 15 %) |
+
 ## Wake-up
 
 EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises, opens the VREF filter bypass (FAST) after about 1.0 µs, releases the reset switch (RST) after about 1.2 µs and raises READY after about 1.8 µs. Its clock then stops at the kit's latch-based clock gate. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
 
 ## Using the repository
 
-You need ngspice 45, Yosys (with read_slang), Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`.
+You need ngspice 45, Yosys (with read_slang), KLayout 0.30, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`.
 
 Run the whole circuit at the typical corner, which prints its gain, decay constant and wake-up time:
 
@@ -93,7 +116,7 @@ Run the tests of the product code:
 make test
 ```
 
-`.ci/run` builds everything, runs the tests and runs `signoff run signoff/fulrest.toml` over every corner, then prints `signoff/pending`, the list of rows not met yet and parts not built yet. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`.ci/run` builds everything, including the layout, runs the tests, signs off the feedback network alone and then runs `signoff run signoff/fulrest.toml` over every corner, then prints `signoff/pending`, the list of rows not met yet and parts not built yet. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
