@@ -6,9 +6,10 @@ export PDK_ROOT
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ_BUILD := build/seq
 SEQ_PORTS := CLK EN PD_N RST FAST READY
+JOBS ?= 8
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all seq layout layout-plot run test clean $(SEQ_BUILD)/fulrest_seq.spice
+.PHONY: all seq layout layout-plot run test clean crossings wake-mismatch $(SEQ_BUILD)/fulrest_seq.spice
 
 all: seq
 
@@ -41,3 +42,10 @@ $(SEQ_BUILD)/fulrest_seq.spice: rtl/fulrest_seq.sv synth/fulrest_seq.tcl synth/s
 	python3 synth/spice_netlist.py $(SEQ_BUILD)/fulrest_seq.json $(STDCELL_SPICE) $@ \
 		--top fulrest_seq --ports $(SEQ_PORTS)
 	grep -E "Chip area|sg13g2_" $(SEQ_BUILD)/fulrest_seq.stat
+
+# Records outside CI: crossings of the ranges, and the wake-up over mismatch
+crossings: seq layout
+	signoff sim records/crossings.toml stab leak pd ladder --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j $(JOBS) --out build/records/crossings
+
+wake-mismatch: seq layout
+	signoff sim records/wake_mismatch.toml wake --corner tt --samples 8 -j $(JOBS) --out build/records/wake_mismatch

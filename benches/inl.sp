@@ -1,5 +1,7 @@
 Fulrest integral nonlinearity
 .include include/fixture.spice
+* KLU solves the extracted coupling capacitors about three times faster than the default solver
+.option klu
 .param charge=100f
 
 * supply and static controls through their source resistances, nominal code

@@ -1,6 +1,8 @@
 Fulrest power-down current
 .include include/fixture.spice
 .include include/top_bench.spice
+* KLU solves the extracted coupling capacitors about three times faster than the default solver
+.option klu
 
 * enable held low, clock running, host mirror on
 VEN EN_SOURCE 0 0

@@ -1,6 +1,8 @@
 Fulrest active power
 .include include/fixture.spice
 .include include/top_bench.spice
+* KLU solves the extracted coupling capacitors about three times faster than the default solver
+.option klu
 
 * enable after 0.5 us of power-down, clock from 0.1 us before enable and left running
 XEN EN_SOURCE 0 host_step at=0.5u

@@ -1,6 +1,8 @@
 Fulrest charge gain of the whole circuit after wake-up
 .include include/fixture.spice
 .include include/top_bench.spice
+* KLU solves the extracted coupling capacitors about three times faster than the default solver
+.option klu
 .param charge=100f
 
 * enable after 0.5 us of power-down, 20 MHz clock from 0.1 us before enable

@@ -1,6 +1,8 @@
 Fulrest wake-up from power-down
 .include include/fixture.spice
 .include include/top_bench.spice
+* KLU solves the extracted coupling capacitors about three times faster than the default solver
+.option klu
 .param charge=700f second_cycles=42
 
 * enable at 0.5 us after a long power-down, then a 50 ns power-down at the peak of a 0.7 V pulse

@@ -121,3 +121,79 @@ Second review
      - The groups of 32 and 16 are split into sections of 8 units, each with
        its own bypass gate.
      - enc bench at ss_hot, with the code that trim picks at 27 C
+
+Review of the first circuit
+---------------------------
+
+The first circuit was measured at its operating point, in ``.noise`` and in the
+wake bench's waveforms, and the revised plan was read again. The cases below
+are the faults that this showed, with the change made in the circuit and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff_hot the amplifier's own RC timer ended the bypass of its filtered
+       bias lines 0.5 us after PD_N, and the tail line then crept through
+       5 MOhm. OUT swung by up to 90 mV after a second enable and took 42 us
+       to come within 5 mV.
+     - serious
+     - The RC timer is removed. The bypasses of the tail, sink and cascode
+       lines take the sequencer's FAST, which is high in power-down and for
+       24 clock cycles after EN rises, so any power-down restarts the window.
+       The resistive kick still ends within 0.2 to 0.4 us.
+     - wake bench at every corner, both codes, both enables
+   * - Each input device passes about 0.95 nA of gate current at ff_hot, and
+       the on NMOS of a bypass gate passes about 90 pA/um more into the line.
+       OUT settled 19 to 24 mV below VREF.
+     - serious
+     - A replica of the input device (0.6 of a side, drain on source) sits on a
+       filtered copy of the common node. A sense amplifier holds its gate at
+       the unfiltered reference with a thick-oxide NMOS sink, whose gate
+       current is copied off both inputs. The RANGE1 sections, whose gates
+       always close with both ends on IN, use thick-oxide NMOS gates with
+       thick-oxide charge dummies, and the other gates have narrower NMOS.
+     - leak bench, project row ``input_current`` (net current into IN at the
+       top code, at most 0.15 nA at every corner), wake bench
+   * - The non-inverting device's gate current flowed through the 12 MOhm
+       filter resistor, and VREF moved by 7 to 11 mV after FAST fell.
+     - serious
+     - The gate current is copied off VREF by the same canceller. RF is 20
+       units (5.3 MOhm) and CF is 56 pF, so RF CF^2 is 1.67e-14 Ohm F^2 at
+       tt. FAST falls after 24 cycles so that CF follows the generator
+       within 1 mV at 1.08 V.
+     - wake bench, project row ``vref_at_fast`` (VREF error when FAST falls,
+       at most 1 mV at every corner)
+   * - The ENC was 440.6 e- at ss_hot on the schematic ladder, 2 % under the
+       limit before the drawn ladder adds its wiring.
+     - serious
+     - The enc bench prints its breakdown by device group. The mirror devices
+       are 1 um long at the same W/L for their flicker noise, the replica's
+       filter resistor is shunted by 4 pF, and the thick-oxide RANGE1 gates
+       pass no gate current or its shot noise into IN.
+     - enc bench at ss_hot on the extracted ladder, with its breakdown
+   * - The budget allowed 0.3 nA of gate current a side but only 0.25 nA into
+       IN, which left 5.5 mV at 2 us at the top code at ff_hot.
+     - serious
+     - One budget of 0.15 nA of net current into IN, 1 fC of injection at RST
+       and 1 mV of VREF error.
+     - project rows ``input_current`` and ``vref_at_fast``, wake bench
+   * - A 50 ns power-down during a pulse leaves the ladder's line charged.
+     - already handled
+     - Every bypass gate stays closed while FAST is high, so each section
+       settles from both ends.
+     - wake bench, second enable after 50 ns of power-down at a 0.7 V peak
+   * - The plan took the final baseline from the end of a 50 us run.
+     - already handled
+     - The wake bench takes it from a reference channel that is active and
+       out of reset from the start.
+     - wake bench (``baseline_err_mv``)
+   * - A pending reason gave a figure from another run than the one it cited.
+     - minor
+     - Each pending reason states the figures of the run that it names.
+     - ``signoff/pending``

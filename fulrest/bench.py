@@ -28,7 +28,7 @@ def measure_decay(setting, code, temp=None, charge=None):
     else:
         lines = simulate.channel(setting, code, temp=temp, charge=(STEP_TIME, charge))
     stop = STEP_TIME + FIT_STOP + 1e-6
-    lines += [f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {name}.txt v(OUT)", ".endc", ".end"]
+    lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {name}.txt v(OUT)", ".endc", ".end"]
     simulate.run("\n".join(lines) + "\n", setting.folder, name)
     time, value = read_waveform(setting.folder / f"{name}.txt")
     return fit_decay(time, value, STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau

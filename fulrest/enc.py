@@ -13,7 +13,7 @@ TOTAL_TOLERANCE = 0.01
 # each noise source (n.xchannel.xota.xm1.nsg13_lv_pmos). The first match wins, and a
 # device that matches none falls into REST, so a new device still counts.
 GROUPS = (
-    ("feedback ladder", r"\.xfbnet\.xr(\d+_\d+|f\d+)\."),
+    ("feedback ladder", r"\.xfbnet\.x\w+\.nr1$"),
     ("input pair", r"\.xota\.xm[12]\."),
     ("tail", r"\.xota\.xmtail\."),
     ("folding sinks", r"\.xota\.xm[56]\."),
@@ -31,7 +31,7 @@ REST = "the rest"
 # Poly resistors whose noise the breakdown must contain, by source name: a ladder
 # unit (rhigh) and a mirror degeneration resistor (rppd).
 POLY_RESISTORS = (
-    ("rhigh", r"^onoise_n\.xchannel\.xfbnet\.xr\w+\.nr1_body thermal noise$"),
+    ("rhigh", r"^onoise_n\.xchannel\.xfbnet\.x\w+\.nr1_body thermal noise$"),
     ("rppd", r"^onoise_n\.xchannel\.xota\.xrt[12]\.nr1_body thermal noise$"),
 )
 

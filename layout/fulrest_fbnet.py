@@ -114,12 +114,18 @@ while nodes[-1] != "OUT":
     nodes.append(next(net for net in resistors[name][:2] if net != nodes[-1]))
 
 # Group the transistors: reset switch first, then one bypass gate a section
-switches, bypasses = [], {}
+# A charge dummy (XTDA3 or XTDB3, drain on source) joins the gate of its own number (XTN3).
+switches, bypasses, dummies = [], {}, []
 for name, (nets, model, _) in devices.items():
-    if model in MOS and nets[0] in nodes and nets[2] in nodes:
+    if model in MOS and nets[0] == nets[2] and nets[0] in nodes:
+        dummies.append(name)
+    elif model in MOS and nets[0] in nodes and nets[2] in nodes:
         bypasses.setdefault(tuple(sorted((nets[0], nets[2]), key=nodes.index)), []).append(name)
     elif model in MOS:
         switches.insert(0, [name])
+for name in dummies:
+    group = next(group for group in bypasses.values() if f"XTN{name[4:]}" in group)
+    group.insert(0 if name.startswith("XTDA") else len(group), name)
 row = switches + [bypasses[key] for key in sorted(bypasses, key=lambda key: nodes.index(key[0]))]
 
 # Draw the strips

@@ -84,10 +84,10 @@ XM8 gate_n cascode_n fold_right VSS sg13_lv_nmos w=20u l=1u ng=2
 XRT1 VDD top_left VSS rppd w=1u l=17u
 * matches the left resistor
 XRT2 VDD top_right VSS rppd w=1u l=17u
-* short and degenerated, so the mirror pole stays far above the loop crossover
-XM9 casp_left mirror top_left VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* degenerated, and 1u long for its flicker noise at the same W/L
+XM9 casp_left mirror top_left VDD sg13_lv_pmos w=80u l=1u ng=8
 * matches the diode side
-XM10 casp_right mirror top_right VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XM10 casp_right mirror top_right VDD sg13_lv_pmos w=80u l=1u ng=8
 * 25 uA in weak inversion
 XM11 mirror cascode_p casp_left VDD sg13_lv_pmos w=40u l=0.5u ng=4
 * matches the left cascode
@@ -108,12 +108,12 @@ XMNO OUT gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 * Compensation
 * 6 pF on each output gate, 12 pF in all for about 30 MHz at ss 85 C
 XCCP comp_p gate_p cap_cmim w=63.2u l=63.2u
-* nulling resistor, puts the zero in the left half-plane near 12 MHz for the reset follower's margin
-XRZP OUT comp_p VSS rppd w=1u l=7.7u
+* nulling resistor, a left half-plane zero near 6 MHz; half of this left 49 degrees at slow MOS with fast passives and 4 pF
+XRZP OUT comp_p VSS rppd w=1u l=15u
 * matches the PMOS side
 XCCN comp_n gate_n cap_cmim w=63.2u l=63.2u
 * matches the PMOS side
-XRZN OUT comp_n VSS rppd w=1u l=7.7u
+XRZN OUT comp_n VSS rppd w=1u l=15u
 
 * Class-AB bias stacks
 * half a unit of the BIASP diode for 5 uA
