@@ -48,4 +48,4 @@ crossings: seq layout
 	signoff sim records/crossings.toml stab leak pd ladder --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j $(JOBS) --out build/records/crossings
 
 wake-mismatch: seq layout
-	signoff sim records/wake_mismatch.toml wake --corner tt --samples 8 -j $(JOBS) --out build/records/wake_mismatch
+	signoff sim records/wake_mismatch.toml wake --corner tt --samples 8 --at own_final=1 -j $(JOBS) --out build/records/wake_mismatch

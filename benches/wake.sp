@@ -3,7 +3,7 @@ Fulrest wake-up from power-down
 .include include/top_bench.spice
 * KLU solves the extracted coupling capacitors about three times faster than the default solver
 .option klu
-.param charge=700f second_cycles=42
+.param charge=700f second_cycles=42 own_final=0
 
 * enable at 0.5 us after a long power-down, then a 50 ns power-down at the peak of a 0.7 V pulse
 * The host runs the clock from 0.1 us before each enable until READY, so the run stays short.
@@ -31,7 +31,11 @@ Xref_detector REF_IN 0 detector
 CREF_LOAD REF_OUT 0 2p
 Xref_host REF_IBIAS REF_VDD 0 host_mirror
 
-.save v(OUT) v(REF_OUT) v(xdut.fast) v(xdut.vref) v(xref.vref)
+* own_final=1 takes the final values from the channel's own last 5 us. The reference channel draws a
+* mismatch sample of its own, so in a mismatch run it is not the DC solution of the channel under test.
+VOWN_FINAL OWN_FINAL 0 {own_final}
+
+.save v(OWN_FINAL) v(OUT) v(REF_OUT) v(xdut.fast) v(xdut.vref) v(xref.vref)
 
 .control
 * nominal code, then the top code, whose line is the slowest to charge
@@ -47,6 +51,12 @@ foreach code 0 1
   meas tran fast_falls when v(xdut.fast)=0.5 fall=1
   meas tran vref_fast find v(xdut.vref) at=fast_falls
   meas tran baseline_v avg v(OUT) from=57u to=62u
+  meas tran own_final_flag find v(OWN_FINAL) at=1u
+  meas tran vref_late avg v(xdut.vref) from=57u to=62u
+  if own_final_flag > 0.5
+    let final_v = baseline_v
+    let vref_final = vref_late
+  end
   let vref_err_mv = (vref_fast - vref_final)*1e3
   let baseline_err_mv = (baseline_v - final_v)*1e3
 

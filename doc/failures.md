@@ -20,6 +20,46 @@ In the first whole-circuit pulse run (pulse bench, tt, schematic) OUT did not st
 
 The wake bench (2026-12-23, schematic) missed its 2 µs limit at every corner at the top code (RANGE 3, TRIM 15): 16.4 µs at tt, 18.8 µs at ss_hot, 49.8 µs at ff_hot and 22.9 µs at ss_cold. At the nominal code it met the limit at tt (0.58 µs from a long power-down, 0.67 µs after 50 ns of power-down at a 0.7 V peak), ss_hot and ss_cold, and missed at ff_hot (11.5 µs). A deck of the three analog blocks with the sequencer's timing from sources showed, at the top code and tt, OUT moving away from VREF after RST falls, to −15 mV 6 µs after it, and returning over tens of µs. With RST falling 6.5 µs after FAST instead of 0.2 µs, OUT stayed within 1.3 mV of VREF, so the 79-unit line was still disturbed from FAST's fall, when the bypass gates of the sections in the line turn off, as RST released IN. The disturbance scaled with the gates' size and changed sign with their NMOS to PMOS ratio: −25 mV with 1/8 µm, −15 mV with 3/8 µm, +11 mV with 3/1 µm. With 4/5 µm it stayed within 0.3 mV at tt. The gates are now 4/0.13 µm and 5/0.13 µm, and the wake bench meets the limit at tt (1.05 µs), ss_hot (1.10 µs) and ss_cold (0.89 µs).
 
-## Baseline settling to a leakage offset at ff_hot (open)
+## Baseline settling to a leakage offset at ff_hot
 
-At ff_hot the wake bench still misses: 49.75 µs at the top code and 11.5 µs at the nominal code (2026-12-23, schematic, gates of 4/5 µm). The reference channel in the same deck settles with OUT 24 mV below VREF at the nominal code and 20 mV below at the top code, which is a net current of 2.3 nA and 1 nA into the line on the IN side (the two codes disagree, so part of it may enter along the line); after RST falls the baseline approaches that offset with the ladder's resistance times Cf, 11 to 21 µs. VREF is also 7.2 mV below its final value when FAST falls. Which devices carry the current into IN has not been measured yet. The row stands in `signoff/pending`.
+At ff_hot the first wake bench missed by far (49.75 µs at the top code, 11.5 µs at the nominal code, schematic). An operating point of the analog blocks at ff_hot, with 1 nA drawn out of IN to measure the feedback resistance, gave 3.39 nA of net current into IN at the nominal code and 1.47 nA at the top code. The PSP operating points showed where it came from: 0.95 nA of gate current out of the inverting input device, mostly through its source overlap, about 375 pA from the gate of each on 4 µm NMOS of a bypass gate, and about 100 pA from each off 5 µm PMOS (junction leakage and overlap tunnelling at 1.07 V). The RANGE1 gates now use thick-oxide NMOS, which pass about 0.01 pA, the other gates have narrower NMOS, and a canceller copies a replica's gate current off both inputs. The leak bench now gives −0.063 to +0.020 nA at the top code over the four corners (extracted feedback network), and the wake bench meets its limit at every corner (worst 1.23 µs at ff_hot).
+
+## Canceller sink stuck at its rail at ff_hot
+
+The first canceller used lv NMOS of 1/1 µm for its sink and copies. In the operating point at ff_hot the replica gate sat at 22 mV instead of 0.24 V and the copies drew 10 nA from IN. At ff_hot and 85 C that device passes 10 nA with no gate voltage, so the loop could not turn it off. The sink and copies are thick-oxide NMOS of 0.6/4 µm, which pass 0.5 pA at zero gate voltage and 1 nA at about 0.33 V.
+
+## Canceller latched through the VREF filter
+
+With the sense amplifier referred to VREF, the operating point put VREF and IN at 0 V at every corner. The copy that sinks current from VREF closed a positive loop through the 12 MΩ filter, with a gain of about 90. The sense amplifier now takes the unfiltered generator node, which is a port of the amplifier.
+
+## Replica gate kicked at wake
+
+In the first wake transient with the canceller (analog blocks with the sequencer's timing from sources, tt) the common node rose by about 0.4 V when the tail started and pushed the 1.2 pF replica gate up by 0.3 V, and later pulled it down. The loop can pull the gate down fast but only the nA gate current pulls it up, so it took tens of µs to recover and OUT moved by up to 14 mV. The replica gate is now held at the reference while FAST is high, and the replica's source, drain and well sit on a copy of the common node filtered by 2 MΩ and 4 pF, which FAST bypasses. The replica is 0.13 µm long, which cuts its capacitance by about three for the same overlap current.
+
+## VREF low after a short power-down
+
+After the second enable of the wake bench at ss_hot VREF stayed 3.1 mV below the reference channel's. While FAST was high the clamp on the replica gate passed the sink's current out of the generator node, and VREF followed it through the bypass. The sink's gate is now held at VSS while FAST is high.
+
+## Charge left in the line when the gates open
+
+With the RANGE1 gates on thick oxide, the baseline at the top code moved by +5.6 mV at tt and by −5 to +12 mV at the other corners after RST fell. A thick-oxide PMOS in the gate balanced the NMOS charge at tt only, because the NMOS channel charge changes with the corner and the PMOS at 0.25 V carries little. Dummies of the same thick-oxide NMOS on both sides of each RANGE1 gate track the corner. With dummies of 6.75 µm beside 16 µm gates, lv gates of 2/2 µm on the RANGE0 and TRIM3 sections and 1.5/4 µm on the other TRIM sections, the baseline stays within 4 mV of its final value from 2 µs at every corner and both codes (analog blocks, schematic ladder). The sizes came from sweeps of a deck of the analog blocks with the sequencer's timing from sources, which is not kept in the project.
+
+## Larger bias-line capacitors broke the wake-up
+
+Doubling the tail and sink filter capacitors to 24 pF cut the filtered bias lines' ENC from 70 to 37 e- at ss_hot, but with the kick resistors halved to match, the kick pulled the tail line 0.16 V past its level at ss_cold and the line was still 22 mV off when FAST fell. Raising the cascode line's capacitor to 12 pF left its 5 µA diode unable to charge it within the window, and the baseline missed by 50 mV. Both changes were taken back.
+
+## Phase margin at slow transistors with fast passives
+
+The crossing of ss transistors with bcs resistors and capacitors gave 49.4° at 4 pF, below the 50° limit. More compensation capacitance made it worse (46.5° with 8 pF a side), and a larger nulling resistor helped: 15 µm of rppd in place of 7.7 µm gives at least 62.4° over every corner and crossing. The rise time at ss_hot went from 147 to 155 ns.
+
+## Wake bench over its time-out on the extracted network
+
+On the extracted feedback network the wake bench did not finish in 30 minutes at any corner. The first microsecond took 168 s against 50 s on the schematic, with the same number of Newton iterations. The 777 coupling capacitors of the extraction made each iteration about four times slower with the default sparse solver. With KLU, which the transient decks now select, the first microsecond takes 50 s and the whole bench about 10.5 minutes a corner.
+
+## Operating point of the reference channel
+
+At ss_cold and the top code the wake deck's operating point failed gmin and source stepping, and the transient operating point put the reference channel's VREF 184 mV low. A shunt of 1e14 Ω from every node, already used in the command benches, is now a sign-off option for every run, and the operating point converges.
+
+## ENC above its budget
+
+The enc bench gives 437.9 e- at ss_hot on the extracted ladder against the budget of about 425 e- (limit 450). The ladder gives 305.5 e-, the input pair 252.2 e-, the folding sinks 119.8 e-, the mirror 69.4 e- and the filtered bias lines 68.9 e-. The sinks already leave only 20 to 30 mV of headroom at ss_hot, so they can't be degenerated without moving the mirror and cascodes. The bias-line filter noise can be halved with twice the capacitance, but the wake-up then needs a new kick (see above).
