@@ -63,7 +63,8 @@ def run_decay(setting):
 def run_enc(setting):
     result = trimmed(setting)
     code = result.code
-    print(f"enc: noise of the channel at {code}, {setting.temp:g} C", flush=True)
+    ladder = simulate.cell_view(setting.netlist, "fulrest_fbnet")
+    print(f"enc: computed from .noise of the channel on the {ladder} ladder, at {code}, {setting.temp:g} C", flush=True)
     lines = simulate.channel(setting, code, sense=True)
 
     # The summary of one point keeps every noise source's own spectrum. The plot is written as ASCII

@@ -31,6 +31,14 @@ class Setting:
         self.corner = environ.get("SIGNOFF_CORNER", "")
 
 
+def cell_view(netlist, cell):
+    """'extracted' or 'schematic', from the title that signoff puts above each cell of the netlist."""
+    titles = re.findall(rf"^\* {cell}(?:,(.*))?$", Path(netlist).read_text(errors="replace"), re.M)
+    if len(titles) != 1:
+        raise SimulationError(f"{netlist}: expected one title line of {cell}, found {len(titles)}")
+    return "extracted" if "extracted" in titles[0] else "schematic"
+
+
 def run(deck, folder, name):
     """Run a deck in the folder and return its log. Any error raises SimulationError."""
     folder = Path(folder)
@@ -53,9 +61,6 @@ def channel(setting, code, temp=None, cdet="4p", test_step=None, sense=False, ch
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
         f'.include "{ROOT}/benches/include/fixture.spice"',
-        # 1e14 Ohm from every node to ground, 10 fA at 1 V against the detector's 100 pA:
-        # without it the operating point failed in a mismatch sample at tt (sample 4)
-        ".option rshunt=1e14",
     ]
     if temp is not None:
         lines.append(f".temp {temp}")

@@ -24,60 +24,64 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN), on the schematic: the transistor netlists of the three analog blocks with estimated wire loads and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. No block was drawn at the time, and that run has not been repeated since the feedback network was drawn (see Layout). Each row is run at the corners the specification gives it; the figure is the worst over them, with its corner. `signoff/pending` lists every row not met.
+Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 4c7618b on 2026-12-23 (verdict SIGNOFF OPEN, 13 minutes on 8 cores). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. Each row is run at the corners the specification gives it, and the figure is the worst over them, with its corner. `signoff/pending` lists every row not met and every part not built yet.
 
 | Row (bench) | Limit | Figure (corner) |
 |---|---|---|
-| function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.997 mV/fC (tt); decay 9.60 µs at the untrimmed nominal code, READY 1.80 µs after EN |
-| function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 0.904 mV/fC (ss_hot), 1.058 mV/fC at most |
-| wake: EN to baseline within 5 mV (wake) | 2 µs | 49.75 µs (ff_hot), missed; 1.05 µs at tt |
-| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | 0.226 V (ff_hot) |
-| stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 54.9° (ff_hot, 4 pF) |
-| rise: 10 to 90 % of OUT (rise) | 200 ns | 146.5 ns (ss_hot) |
-| inl: over the 0.7 V output range (inl) | 1 % | 0.012 % (ss_cold) |
-| enc: CR-RC 1 µs, 4 pF detector, trimmed code (enc) | 450 e- | 440.6 e- (ss_hot) |
-| enc_stretch (enc) | 350 e- | 440.6 e- (ss_hot), missed |
-| decay_trimmed: after the trim procedure (trim) | 9.7 to 10.3 µs | 10.06 µs (ff_hot, 1.08 V) |
-| decay_trimmed_mismatch: 8 mismatch samples (trim) | 9.7 to 10.3 µs | 10.11 µs (tt, sample 2) |
-| decay_large_pulse: after 0.7 V against the trim pulse (decay) | within 1 % | 0.33 % (ss_cold) |
-| ladder_noise: ladder against the closed form (ladder) | 15 % | 5.3 % (tt) |
-| pd_current: power-down, CLK running (pd) | 3 µA | 1.84 µA (ff_hot) |
-| active_power (power) | 0.8 mW | 0.619 mW (tt) |
+| function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.996 mV/fC (tt) |
+| function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 1.100 mV/fC (ff_hot), 0.905 mV/fC at least |
+| wake: EN to baseline within 5 mV (wake) | 2 µs | 1.226 µs (ff_hot) |
+| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | 0.240 V (ff_hot) |
+| vref_at_fast: VREF error when FAST falls (wake) | ±1 mV | −0.692 mV (ss_hot) |
+| input_current: net current into IN, top code (leak) | ±0.15 nA | −0.063 nA (tt), +0.021 nA at most |
+| stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 67.8° (ff_hot, 4 pF) |
+| rise: 10 to 90 % of OUT (rise) | 200 ns | 155.5 ns (ss_hot) |
+| inl: over the 0.7 V output range (inl) | 1 % | 0.013 % (ss_cold) |
+| enc: CR-RC 1 µs, 4 pF detector, trimmed code (enc) | 450 e- | 437.9 e- (ss_hot), from .noise on the extracted ladder |
+| enc_stretch (enc) | 350 e- | 437.9 e- (ss_hot), missed |
+| decay_trimmed: after the trim procedure (trim) | 9.7 to 10.3 µs | 10.133 µs (ff_hot, 1.32 V) |
+| decay_trimmed_mismatch: 8 mismatch samples (trim) | 9.7 to 10.3 µs | 9.883 µs (tt, sample 3) |
+| decay_large_pulse: after 0.7 V against the trim pulse (decay) | within 1 % | 0.51 % (ss_cold) |
+| ladder_noise: ladder against the closed form (ladder) | 15 % | 14.1 % (tt) |
+| pd_current: power-down, CLK running (pd) | 3 µA | 1.86 µA (ff_hot) |
+| active_power (power) | 0.8 mW | 0.600 mW (tt) |
 
-The whole sign-off took 12.5 minutes on 8 cores. `make run` runs the pulse bench (about 2 minutes) and the wake bench (about 13 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors, at about 2 s of CPU a clock cycle, and takes far longer than the two minutes a bench should take.
+The rows input_current, vref_at_fast and decay_large_pulse are the project's own. The model, the logic bench and the flow are not built yet, so their rows are pending. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures.
+
+`make run` runs the pulse bench (about 2 minutes) and the wake bench (about 10 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors beside a reference channel.
 
 ## ENC by device group
 
-The enc bench prints the ENC of each device group ahead of `enc_e`. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does, so a device added later is still counted. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them. The detector's leakage shot noise is printed on its own line and added to the circuit's ENC in power.
+The enc bench prints the ENC of each device group ahead of `enc_e`, and says whether the ladder was extracted. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them.
 
-The figures below come from `signoff sim signoff/fulrest.toml enc` at tt and ss_hot on the schematic, at the code the trim procedure chose (RANGE 1 TRIM 9 at tt, RANGE 0 TRIM 13 at ss_hot). The runs took 11 s at tt and 15 s at ss_hot. The Results table above was run before the latest change to the feedback network's bypass gates, and its ss_hot figure (440.6 e-) differs from the 439.9 e- here.
+The figures below come from the enc bench of the sign-off run above, at ss_hot on the extracted ladder, at the code that the trim procedure chose (RANGE 0 TRIM 13).
 
-| Group | Devices | tt (e-) | ss_hot (e-) |
-|---|---|---|---|
-| feedback ladder | rhigh units of fulrest_fbnet | 264.7 | 305.0 |
-| input pair | XM1, XM2 | 208.7 | 249.9 |
-| tail | XMTAIL | 34.5 | 40.9 |
-| folding sinks | XM5, XM6 | 95.6 | 118.9 |
-| PMOS mirror and cascodes | XM7 to XM12, XRT1, XRT2 | 63.2 | 80.9 |
-| filtered bias lines | filter resistors and capacitors, bypasses, kick switches, XMBP, XMBN, cascode bias | 69.3 | 65.5 |
-| bypass gates, reset and IN | MOS devices of fulrest_fbnet | 22.8 | 72.2 |
-| VREF generator and filter | XRGEN, XMPGEN, XMGEN, XRF1 to XRF45, XCF1 to XCF4, XMBYN, XMBYP, keeper | 45.3 | 44.6 |
-| bias mirrors | mirrors and input switch of fulrest_bias | 40.4 | 41.2 |
-| host bias mirror | the fixture's mirror that draws IBIAS | 33.6 | 32.4 |
-| output stage | output devices, class-AB control and stacks, compensation | 10.4 | 16.3 |
-| the rest | power-down clamps, timers, inverters, fixture resistors | 1.4 | 1.9 |
-| circuit, from the sources | | 371.7 | 438.6 |
-| circuit, from the summed output noise | | 371.7 | 438.6 |
-| detector leakage shot noise | | 34.0 | 34.0 |
-| enc_e | | 373.3 | 439.9 |
+| Group | ss_hot (e-) |
+|---|---|
+| feedback ladder | 305.5 |
+| input pair | 252.2 |
+| tail | 43.3 |
+| folding sinks | 119.8 |
+| PMOS mirror and cascodes | 69.4 |
+| filtered bias lines | 68.9 |
+| gate-current canceller | 46.6 |
+| bypass gates, reset and IN | 57.0 |
+| VREF generator and filter | 35.8 |
+| bias mirrors | 27.4 |
+| host bias mirror (fixture) | 10.7 |
+| output stage | 17.2 |
+| the rest | 2.0 |
+| circuit, from the sources | 436.6 |
+| detector leakage shot noise | 34.0 |
+| enc_e | 437.9 |
 
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
-| fulrest_ota | `netlist/fulrest_ota.spice` | Folded-cascode amplifier with a wide PMOS input pair and a class-AB rail-to-rail output |
+| fulrest_ota | `netlist/fulrest_ota.spice` | Folded-cascode amplifier with a wide PMOS input pair and a class-AB rail-to-rail output, filtered bias lines bypassed while FAST is high, and the canceller of the input pair's gate current |
 | fulrest_bias | `netlist/fulrest_bias.spice` | Bias mirrors from IBIAS with its series switch, VREF generator, RF-CF filter with the FAST bypass, keeper |
-| fulrest_fbnet | `netlist/fulrest_fbnet.spice` | Cf, CINJ, unit rhigh ladder with transmission-gate bypasses, reset T-switch, switch drivers |
+| fulrest_fbnet | `netlist/fulrest_fbnet.spice` | Cf, CINJ, unit rhigh ladder with its bypass gates, reset T-switch, drivers on kit cells |
 | fulrest_seq | `rtl/fulrest_seq.sv` | Wake-up sequencer, synthesised onto the kit's standard cells |
 | fulrest | `netlist/fulrest.spice` | Top level, which only connects the blocks |
 
@@ -112,18 +116,26 @@ The 79 rhigh units stand side by side as straight strips, with two dummy strips 
 
 Check the block alone with `signoff run signoff/fulrest_fbnet.toml`, which runs the kit's DRC deck, LVS, capacitance extraction, the ladder noise row on the extracted netlist and the planted layout fault. `signoff extract signoff/fulrest_fbnet.toml fulrest_fbnet` takes a few seconds and is the quick check of LVS. `signoff/fulrest.toml` names the layout, so every bench of the whole circuit simulates the extracted feedback network, while the amplifier and the bias network are still simulated from their schematics. The schematic of the feedback network therefore carries no wire-load estimates.
 
+Figures from `signoff run signoff/fulrest_fbnet.toml` in the same `.ci/run` (verdict SIGNOFF PASS):
+
 | Figure | Value |
 |---|---|
-| Size | 119.8 µm × 112.2 µm (13,438 µm²) |
+| Size | 119.8 µm × 120.2 µm (14,396 µm²) |
 | DRC, kit deck | 0 errors |
 | LVS | matched |
-| Wiring capacitance of IN, OUT and MID | 10.9 fF, 24.0 fF and 1.6 fF to all other nets |
-| IN to OUT, beside Cf | 2.3 fF |
-| Ladder noise against the closed form at tt | 4.71 % extracted, 1.75 % on the schematic (at most 15 %) |
+| Extracted wiring capacitance | 1073 fF in all |
+| Ladder noise against the closed form at tt, extracted | 14.1 % (at most 15 %) |
+| Planted layout fault (a dummy tie that reaches one strip too far) | caught by LVS |
+
+The thick-oxide gates of the RANGE1 sections and their charge dummies hang their gate capacitance on every eighth node of the line, so the line is less uniform than the closed form assumes. That raised the ladder's error against the closed form from 4.7 % with the earlier thin-oxide gates to 14.1 %.
 
 ## Wake-up
 
-EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises, opens the VREF filter bypass (FAST) after about 1.0 µs, releases the reset switch (RST) after about 1.2 µs and raises READY after about 1.8 µs. Its clock then stops at the kit's latch-based clock gate. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
+EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, every bypass gate of the ladder is closed, and the canceller's replica gate and sink are held, so that a power-down of any length restarts the same window. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
+
+## Gate-current cancellation
+
+The input devices pass about 0.95 nA of gate current at ff_hot, mostly through their source overlap. A replica of 0.6 of an input device, with its drain on its source, sits on a filtered copy of the pair's common node. A sense amplifier holds the replica's gate at the unfiltered reference through a thick-oxide NMOS sink, and two copies of the sink draw the same current out of IN and out of VREF. The leak bench measures what is left, as the offset across the feedback resistance at the top code.
 
 ## Using the repository
 
@@ -141,9 +153,17 @@ Run the tests of the product code:
 make test
 ```
 
+Run the records that CI leaves out, the crossings of the ranges and the wake-up over 8 mismatch samples:
+
+```
+make crossings
+make wake-mismatch
+```
+
 `.ci/run` builds everything, including the layout, runs the tests, signs off the feedback network alone and then runs `signoff run signoff/fulrest.toml` over every corner, then prints `signoff/pending`, the list of rows not met yet and parts not built yet. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
 - `doc/design_review.rst` holds the findings of the design review of the plan, with their fixes and the runs that cover them.
 - `doc/failures.md` holds the design failures met so far, with their causes and fixes.
+- `doc/crossings.md` and `doc/wake_mismatch.md` hold the records of `make crossings` and `make wake-mismatch`.
