@@ -44,7 +44,7 @@ XMBN BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Filter the tail and sink gate lines
 * The bias chain's noise would reach IN through the pair's gate capacitance, so the lines are low-passed at about 2 kHz (tail) and 17 kHz (sinks).
-* The sequencer's FAST bypasses them in power-down and for 20 clock cycles after wake, so the window is the same at every corner.
+* The sequencer's FAST bypasses them in power-down and for 24 clock cycles after wake, so the window is the same at every corner.
 * 5 MOhm into the tail gate
 XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=1544u
 * bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
@@ -172,7 +172,7 @@ XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 * The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
 * replica of the pair at its bias, no channel current with drain on source; 0.6 of a side, because both overlaps pass current here, and short, because the overlaps carry most of it and the loop's speed goes as the replica's gate current over its capacitance
 XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=600u l=0.13u ng=60
-* The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the 1.2 pF replica gate down, and only the nA gate current would pull it back.
+* The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
 * 2 MOhm, 2 mV of drop at ff_hot
 XRREP common replica_source VSS rhigh w=0.5u l=616u
 * 4 pF, about 8 us, so the resistor's own noise stays off the replica gate in the shaper's band
@@ -217,6 +217,10 @@ XCWOUT OUT VSS cparasitic c=20f
 XCWBIASP BIASP VSS cparasitic c=10f
 XCWBIASN BIASN VSS cparasitic c=10f
 XCWTAIL tail_gate VSS cparasitic c=10f
+XCWREPLICA replica VSS cparasitic c=10f
+XCWREPSOURCE replica_source VSS cparasitic c=10f
+XCWCANCEL cancel VSS cparasitic c=5f
+XCWSENSE sense_tail VSS cparasitic c=5f
 XCWSINK sink_gate VSS cparasitic c=10f
 
 .ends fulrest_ota
