@@ -24,7 +24,7 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 4c7618b on 2026-12-23 (verdict SIGNOFF OPEN, 13 minutes on 8 cores). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. Each row is run at the corners the specification gives it, and the figure is the worst over them, with its corner. `signoff/pending` lists every row not met and every part not built yet.
+Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 223a732 on 2026-12-23 (verdict SIGNOFF OPEN, 12 minutes on 8 cores). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. Each row is run at the corners the specification gives it, and the figure is the worst over them, with its corner. `signoff/pending` lists every row not met and every part not built yet.
 
 | Row (bench) | Limit | Figure (corner) |
 |---|---|---|
