@@ -9,9 +9,9 @@ SEQ_PORTS := CLK EN PD_N RST FAST READY
 JOBS ?= 8
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all seq layout layout-plot run test clean crossings wake-mismatch $(SEQ_BUILD)/fulrest_seq.spice
+.PHONY: all seq model layout layout-plot run test clean crossings wake-mismatch pileup trim-mismatch model-noise datasheet-runs plots $(SEQ_BUILD)/fulrest_seq.spice
 
-all: seq
+all: seq model
 
 # Run the whole circuit at typical: gain and decay, then wake-up
 run: seq
@@ -25,6 +25,13 @@ clean:
 	rm -rf build
 
 seq: $(SEQ_BUILD)/fulrest_seq.spice
+
+# Compile the channel model
+model: build/model/fulrest.osdi
+
+build/model/fulrest.osdi: model/fulrest.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Draw the feedback network from the kit's PCells into build/layout
 layout:
@@ -49,3 +56,30 @@ crossings: seq layout
 
 wake-mismatch: seq layout
 	signoff sim records/wake_mismatch.toml wake --corner tt --samples 8 --at own_final=1 -j $(JOBS) --out build/records/wake_mismatch
+
+# Records on the model: pile-up, and the production trim over mismatch
+pileup: model layout
+	signoff sim records/model.toml pileup --corner tt --out build/records/pileup
+
+trim-mismatch: model layout
+	signoff sim records/model.toml mismatch --corner tt --out build/records/mismatch
+
+# ENC at ss_hot from the model beside the transistors'
+model-noise: model layout
+	signoff sim records/model.toml noise --corner ss_hot --out build/records/noise
+
+# Runs behind the datasheet's curves, beside the model records above
+DATASHEET := build/datasheet
+datasheet-runs: seq model layout
+	signoff sim signoff/fulrest.toml decay --corner tt --out $(DATASHEET)/decay
+	signoff sim signoff/fulrest.toml ladder --corner ss_hot --out $(DATASHEET)/ladder
+	signoff sim signoff/fulrest.toml wake --corner ff_hot --out $(DATASHEET)/wake
+
+# Regenerate the datasheet's committed plots from those runs
+plots:
+	python3 -m fulrest.plots response $(DATASHEET)/decay/spec/decay/tt
+	python3 -m fulrest.plots noise $(DATASHEET)/ladder/spec/ladder/ss_hot build/records/noise/spec/noise/ss_hot/command.log
+	python3 -m fulrest.plots wake $(DATASHEET)/wake/spec/wake/ff_hot --corner ff_hot
+	python3 -m fulrest.plots codes build/records/mismatch/spec/mismatch/tt
+	python3 -m fulrest.plots mismatch build/records/mismatch/spec/mismatch/tt
+	python3 -m fulrest.plots pileup build/records/pileup/spec/pileup/tt

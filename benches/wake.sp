@@ -35,7 +35,7 @@ Xref_host REF_IBIAS REF_VDD 0 host_mirror
 * mismatch sample of its own, so in a mismatch run it is not the DC solution of the channel under test.
 VOWN_FINAL OWN_FINAL 0 {own_final}
 
-.save v(OWN_FINAL) v(OUT) v(REF_OUT) v(xdut.fast) v(xdut.vref) v(xref.vref)
+.save v(OWN_FINAL) v(EN) v(OUT) v(REF_OUT) v(xdut.fast) v(xdut.vref) v(xref.vref)
 
 .control
 * nominal code, then the top code, whose line is the slowest to charge
@@ -59,6 +59,13 @@ foreach code 0 1
   end
   let vref_err_mv = (vref_fast - vref_final)*1e3
   let baseline_err_mv = (baseline_v - final_v)*1e3
+
+  * keep the waveforms for the datasheet's plot
+  if $code = 0
+    wrdata wake_nominal.txt v(EN) v(OUT) v(REF_OUT)
+  else
+    wrdata wake_top.txt v(EN) v(OUT) v(REF_OUT)
+  end
 
   echo "wake: code $code (0 nominal, 1 top)"
   print vref_err_mv

@@ -59,9 +59,11 @@ First review
      - serious
      - N = 16 + 16 RANGE + TRIM (16 to 79 units of 266 kOhm). The trim
        procedure computes the code from the ladder's expression and corrects it
-       once on a second measurement.
+       on each new measurement, each range by its own, until a code comes
+       round again.
      - trim bench at every process and supply corner and over mismatch,
-       ``tests/test_trim.py`` with a unit capacitance 30 % off
+       ``tests/test_trim.py`` with a unit capacitance 30 % off and with a
+       range boundary, ``make trim-mismatch`` on 200 model dies
    * - A bypassed group inside the line keeps its capacitance with weight
        x (1 - x), so at the tt code the decay is 5.4 % below the uniform
        expression.
@@ -69,7 +71,7 @@ First review
      - The range groups sit nearest IN, and the procedure computes the decay
        from the real group positions.
      - ``tests/test_trim.py`` (weight of a bypassed group inside the line),
-       model row (not built yet)
+       model bench (``model_decay`` at every corner)
    * - During the decay of a 0.7 V pulse the switched ladder nodes rise by up
        to 0.74 V, where an NMOS bypass at ss_cold barely conducts.
      - minor

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import simulate
+from . import model, simulate
 from .decay import fit_decay
 from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
 from .ladder import NOMINAL
@@ -97,15 +97,26 @@ def run_enc(setting):
     leakage = shot_noise_enc(LEAKAGE)
     print(f"enc: {leakage:.1f} e- from the shot noise of the detector's leakage")
     print(f"enc_e = {np.hypot(circuit, leakage):.1f}")
+    return code
+
+
+def run_model(setting):
+    print(f"model: parameters from the block benches at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C", flush=True)
+    parameters = model.measure_parameters(setting)
+    parameters.report(lambda line: print(line, flush=True))
+    modelled = model.model_decay(setting.folder, parameters, NOMINAL, header=setting.header)
+    measured = measure_decay(setting, NOMINAL)
+    print(f"model: {NOMINAL}: {modelled * 1e6:.4f} us from the model, {measured * 1e6:.4f} us from the transistors")
+    print(f"tau_err_pct = {(modelled / measured - 1) * 100:.3f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["trim", "drift", "enc", "decay"])
+    parser.add_argument("bench", choices=["trim", "drift", "enc", "decay", "model"])
     bench = parser.parse_args(argv).bench
     try:
         setting = simulate.Setting()
-        {"trim": run_trim, "drift": run_drift, "enc": run_enc, "decay": run_decay}[bench](setting)
+        {"trim": run_trim, "drift": run_drift, "enc": run_enc, "decay": run_decay, "model": run_model}[bench](setting)
     except (simulate.SimulationError, WaveformError, RuntimeError) as error:
         print(f"{bench}: failed: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,7 @@ from .ladder import NOMINAL, decay_constant, every_code, line_weight
 TARGET = 10e-6
 # assumed unit capacitance over Cf: 8 fF over 1 pF, known to about 30 %
 ASSUMED_RATIO = 0.008
+MAX_MEASUREMENTS = 6
 
 
 class TrimError(RuntimeError):
@@ -33,26 +34,35 @@ def best_code(model, target):
 
 
 def trim(measure, target=TARGET, ratio=ASSUMED_RATIO, start=NOMINAL, report=print):
-    """Measure at the start code, pick a code from the ladder expression, measure again and correct once.
+    """Measure at the start code, pick a code from the ladder expression, and correct it from each new measurement.
 
     measure(code) returns the decay constant in seconds measured at that code.
     """
     steps = []
+    measured = {}
 
     def take(code):
         tau = measure(code)
         steps.append((code, tau))
+        measured[code] = tau
         report(f"trim: {code}: tau = {tau * 1e6:.4f} us")
         return tau
 
     untrimmed = take(start)
     unit_rc = untrimmed / (start.units * (1 - ratio * line_weight(start)))
-    first = best_code(lambda code: decay_constant(code, unit_rc, ratio), target)
-    tau = untrimmed if first == start else take(first)
+    code = best_code(lambda candidate: decay_constant(candidate, unit_rc, ratio), target)
 
-    # correct in proportion, because the unit capacitance is known only roughly
-    scale = tau / decay_constant(first, unit_rc, ratio)
-    final = best_code(lambda code: scale * decay_constant(code, unit_rc, ratio), target)
-    if final != first:
-        tau = take(final)
-    return TrimResult(final, tau, untrimmed, steps)
+    # Correct in proportion, each range by its own last measurement, until a code comes round again.
+    # The expression is first order in the line's capacitance, so its error differs between ranges,
+    # and a correction carried across a range boundary can land a step or more away.
+    scales = {}
+
+    def predicted(candidate):
+        nearest = min(scales, key=lambda measured_range: (abs(measured_range - candidate.range), -scales[measured_range][0]))
+        return scales[nearest][1] * decay_constant(candidate, unit_rc, ratio)
+
+    while code not in measured and len(steps) < MAX_MEASUREMENTS:
+        scales[code.range] = (len(steps), take(code) / decay_constant(code, unit_rc, ratio))
+        code = best_code(predicted, target)
+    final = min(measured, key=lambda candidate: abs(measured[candidate] - target))
+    return TrimResult(final, measured[final], untrimmed, steps)

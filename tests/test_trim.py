@@ -59,6 +59,15 @@ def test_unit_capacitance_thirty_percent_off_is_corrected():
     assert result.tau == pytest.approx(10e-6, rel=0.018)
 
 
+def test_range_boundary_is_crossed_back():
+    # the expression reads low at RANGE 2 and 3, as the model of the extracted line shows;
+    # one correction carried from RANGE 2 back to RANGE 1 left 9.43 us here
+    line = plant(UNIT_RC * 0.85, 0.008)
+    result = trim(lambda code: line(code) * (1.0, 0.99, 1.05, 1.2)[code.range], report=lambda line: None)
+    assert result.tau == pytest.approx(10e-6, rel=0.018)
+    assert len(result.steps) <= 6
+
+
 def test_out_of_range_is_refused():
     with pytest.raises(TrimError):
         trim(plant(UNIT_RC * 0.3, ASSUMED_RATIO), report=lambda line: None)

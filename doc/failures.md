@@ -63,3 +63,19 @@ At ss_cold and the top code the wake deck's operating point failed gmin and sour
 ## ENC above its budget
 
 The enc bench gives 437.9 e- at ss_hot on the extracted ladder against the budget of about 425 e- (limit 450). The ladder gives 305.5 e-, the input pair 252.2 e-, the folding sinks 119.8 e-, the mirror 69.4 e- and the filtered bias lines 68.9 e-. The sinks already leave only 20 to 30 mV of headroom at ss_hot, so they can't be degenerated without moving the mirror and cascodes. The bias-line filter noise can be halved with twice the capacitance, but the wake-up then needs a new kick (see above).
+
+## Slew of the first model
+
+The first draft of the Verilog-A model limited the amplifier's drive with a clip on its output current, which held OUT to about 16 mV/µs, so the test charge's step never reached its height before the decay began. The amplifier is now a transconductance into one pole at gbw / a0, with the output range set by a clamp on that pole, and the model's decay agrees with the transistors' within 0.2 % at tt.
+
+## Model line too slow at the top ranges
+
+The first model took Cf and the unit capacitance from the line's admittance at 100 Hz, which fits the first-order decay only. At the nominal code it agreed with the transistors, but at RANGE 3 TRIM 15 it gave 24.3 µs against 22.7 µs on the transistors, because the thick-oxide RANGE1 gates hang their capacitance on every eighth node. The model now has a capacitance for each bypass group, and every capacitance is fitted to the extracted network's admittance from 1 to 100 kHz at eight codes (rms error 0.15 %). The model then gives 22.66 µs at the top code and 11.94 µs at RANGE 2 TRIM 0. The transistor channel, fitted in the same way by `fulrest.bench.measure_decay` in a one-off run at tt that the project does not keep, gives 22.66 and 11.94 µs.
+
+## Trim across a range boundary
+
+On 200 model dies at tt (`make trim-mismatch`), the trim procedure left 17 dies between 9.44 and 9.63 µs. Each of them was 8.0 to 8.8 µs at the nominal code, so the first code computed lay in RANGE 2. The ladder's expression is first order in the line's capacitance and reads about 5 % low there, while it is near right in RANGE 1. The single correction carried the RANGE 2 scale back into RANGE 1 and landed two to four steps short. The procedure now keeps a scale for each range it has measured and corrects until a code comes round again, at most six measurements. All 200 dies then trim to 9.85 to 10.14 µs.
+
+## Soft output clamp in the model
+
+The model's output clamp had a softness of 10 mV, so with the second of two 0.7 V pulses 5 µs apart OUT stopped at 1.125 V, where the transistors reach 1.200 V. The pile-up error at 5 µs was −38.8 % against −28.2 % on the transistors. With a softness of 1 mV the model gives −28.9 %.
