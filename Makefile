@@ -9,7 +9,7 @@ SEQ_PORTS := CLK EN PD_N RST FAST READY
 JOBS ?= 8
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all seq layout layout-plot run test clean crossings wake-mismatch $(SEQ_BUILD)/fulrest_seq.spice
+.PHONY: all seq layout layout-plot run test clean logic flow crossings wake-mismatch $(SEQ_BUILD)/fulrest_seq.spice
 
 all: seq
 
@@ -25,6 +25,14 @@ clean:
 	rm -rf build
 
 seq: $(SEQ_BUILD)/fulrest_seq.spice
+
+# Run the sequencer's testbench and reset test in Icarus into build/logic
+logic:
+	python3 -m fulrest.logic logic
+
+# Place and route the sequencer with the kit's stock flow into build/flow
+flow:
+	python3 -m fulrest.logic flow
 
 # Draw the feedback network from the kit's PCells into build/layout
 layout:

@@ -46,7 +46,7 @@ Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean c
 | pd_current: power-down, CLK running (pd) | 3 µA | 1.86 µA (ff_hot) |
 | active_power (power) | 0.8 mW | 0.600 mW (tt) |
 
-The rows input_current, vref_at_fast and decay_large_pulse are the project's own. The model, the logic bench and the flow are not built yet, so their rows are pending. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures.
+The rows input_current, vref_at_fast and decay_large_pulse are the project's own. The model is not built yet, so its row is pending. The rows of the sequencer's benches and flow came later and are given under Sequencer checks. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures.
 
 `make run` runs the pulse bench (about 2 minutes) and the wake bench (about 10 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors beside a reference channel.
 
@@ -133,13 +133,39 @@ The thick-oxide gates of the RANGE1 sections and their charge dummies hang their
 
 EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, every bypass gate of the ladder is closed, and the canceller's replica gate and sink are held, so that a power-down of any length restarts the same window. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
 
+## Sequencer checks
+
+The sequencer is checked at RTL in Icarus, with the kit's Verilog models of the AND gate and the clock gate that it instantiates, and is placed and routed by the kit's stock OpenROAD-flow-scripts flow. Both are command benches of `signoff/fulrest.toml`, and you can run them alone:
+
+```
+make logic
+make flow
+```
+
+`make logic` compiles and runs two benches from `tests/logic` in `build/logic`. The testbench runs a 20 MHz clock and counts rising edges of CLK after EN rises. It expects FAST to fall at edge 24, RST at edge 26 and READY to rise at edge 36, with no change of any output after READY. It repeats the wake-up after EN pulses of 20 ns and 35 ns (one across a rising edge of CLK), with CLK stopped while EN is high, and checks the power-down outputs (PD_N low, FAST and RST high, READY low). It counts the edges of the gated clock inside the sequencer, which must be exactly 36 up to READY and none while EN is low or READY is high. The reset test starts with CLK and EN unknown, takes CLK through 0, 1, x and z with EN low and then through wake-ups and stops, and counts every nanosecond sample with an unknown output once EN has been low.
+
+`make flow` runs the stock flow with the files in `flow` into `build/flow`. It repairs at the slow (1.08 V, 125 C) and the fast (1.32 V, −40 C) corners with a hold margin of 0.1 ns, and the constraints derate every delay by 5 %. EN is asynchronous to CLK and is left untimed, because its release can only change the synchroniser's first stage on the next edge. The clock tree is built within the kit's fanout limit of 8, the routing tracks follow the cells' grid, and the fill uses no decap cells. The slacks are read from the flow's final metrics, as the worst over both corners.
+
+Each runner fails when a tool, a file or a printed count is missing, when a count does not agree with the bench's own pass and FAIL lines, or when the flow stops. It prints these figures, here from `signoff sim signoff/fulrest.toml logic --corner tt` and `signoff sim signoff/fulrest.toml flow --corner tt`:
+
+| Row (bench) | Figure | Limit | Result |
+|---|---|---|---|
+| logic_checks (logic) | `checks` | at least 20 | 39 |
+| logic_failures (logic) | `failures` | 0 | 0 |
+| logic_reset_unknown (logic) | `unknown_after_reset` | 0 | 0 |
+| flow_setup_slack (flow) | `setup_slack_ns` | at least 0 ns | 38.62 ns |
+| flow_hold_slack (flow) | `hold_slack_ns` | at least 0 ns | 0.107 ns |
+| flow_route_violations (flow) | `route_violations` | 0 | 0 |
+
+The planted fault `tests/faults/ready_one_edge_late.patch` makes READY rise one edge late, and the testbench catches it.
+
 ## Gate-current cancellation
 
 The input devices pass about 0.95 nA of gate current at ff_hot, mostly through their source overlap. A replica of 0.6 of an input device, with its drain on its source, sits on a filtered copy of the pair's common node. A sense amplifier holds the replica's gate at the unfiltered reference through a thick-oxide NMOS sink, and two copies of the sink draw the same current out of IN and out of VREF. The leak bench measures what is left, as the offset across the feedback resistance at the top code.
 
 ## Using the repository
 
-You need ngspice 45, Yosys (with read_slang), KLayout 0.30, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`.
+You need ngspice 45, Yosys (with read_slang), KLayout 0.30, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`.
 
 Run the whole circuit at the typical corner, which prints its gain, decay constant and wake-up time:
 
