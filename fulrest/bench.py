@@ -8,8 +8,8 @@ import numpy as np
 from . import model, simulate
 from .decay import fit_decay
 from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
-from .ladder import NOMINAL
-from .trim import trim
+from .ladder import NOMINAL, TOP, Code
+from .trim import TARGET, TrimError, trim
 from .waveform import WaveformError, read_raw, read_spectrum, read_waveform
 
 STEP_TIME = 2e-6
@@ -18,6 +18,7 @@ FIT_START, FIT_STOP = 1e-6, 40e-6
 TRIM_TEMP = 27.0
 LEAKAGE = 100e-12
 LARGE_CHARGE = 700e-15
+BOTTOM = Code(0, 0)
 
 
 def measure_decay(setting, code, temp=None, charge=None):
@@ -40,7 +41,17 @@ def trimmed(setting):
 
 
 def run_trim(setting):
-    result = trimmed(setting)
+    try:
+        result = trimmed(setting)
+    except TrimError as error:
+        # print the nearer end of the range, so that the row shows how far the die falls short
+        print(f"trim: {error}", flush=True)
+        ends = {code: measure_decay(setting, code, TRIM_TEMP) for code in (BOTTOM, TOP)}
+        code = min(ends, key=lambda end: abs(ends[end] - TARGET))
+        print(f"trim: out of range, nearest end {code}")
+        print(f"tau_untrimmed_us = {measure_decay(setting, NOMINAL, TRIM_TEMP) * 1e6:.4f}")
+        print(f"tau_us = {ends[code] * 1e6:.4f}")
+        return
     print(f"trim: chose {result.code}")
     print(f"tau_untrimmed_us = {result.untrimmed * 1e6:.4f}")
     print(f"tau_us = {result.tau * 1e6:.4f}")

@@ -46,7 +46,7 @@ Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean c
 | pd_current: power-down, CLK running (pd) | 3 µA | 1.86 µA (ff_hot) |
 | active_power (power) | 0.8 mW | 0.600 mW (tt) |
 
-The rows input_current, vref_at_fast and decay_large_pulse are the project's own. The model is not built yet, so its row is pending. The rows of the sequencer's benches and flow came later and are given under Sequencer checks. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures.
+The rows input_current, vref_at_fast and decay_large_pulse are the project's own. The model's bench and the sequencer's benches and flow were added after that run. Their figures at tt are in the datasheet (`doc/datasheet.md`) and under Sequencer checks. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures.
 
 `make run` runs the pulse bench (about 2 minutes) and the wake bench (about 10 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors beside a reference channel.
 
@@ -100,7 +100,7 @@ The figures below come from the enc bench of the sign-off run above, at ss_hot o
 | TRIM[3:0] | input | Fine decay trim, one rhigh unit a step, code 8 nominal |
 | RANGE[1:0] | input | Coarse decay range, 16 units a step, code 1 nominal |
 
-The feedback resistance is N = 16 + 16·RANGE + TRIM units of about 266 kΩ. The decay constant is set in production by `fulrest.trim`, which injects a test charge through TEST, fits the decay, computes the code from the ladder's expression and measures once more to correct it.
+The feedback resistance is N = 16 + 16·RANGE + TRIM units of about 266 kΩ. The decay constant is set in production by `fulrest.trim`, which injects a test charge through TEST, fits the decay, computes the code from the ladder's expression, and corrects the code from each new measurement, each range by its own, until a code comes round again.
 
 ## Layout
 
@@ -165,7 +165,7 @@ The input devices pass about 0.95 nA of gate current at ff_hot, mostly through t
 
 ## Using the repository
 
-You need ngspice 45, Yosys (with read_slang), KLayout 0.30, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`.
+You need ngspice 45, OpenVAF, Yosys (with read_slang), KLayout 0.30, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Python 3 with NumPy, pytest and Matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. `make` synthesises the sequencer and writes its transistor netlist to `build/seq/`, and compiles the channel model to `build/model/fulrest.osdi`.
 
 Run the whole circuit at the typical corner, which prints its gain, decay constant and wake-up time:
 
@@ -186,10 +186,26 @@ make crossings
 make wake-mismatch
 ```
 
+Run the records on the channel model, the pile-up sweep, the trim over 200 mismatched dies and the ENC at ss_hot beside the transistors' (about 1, 1 and 6 minutes):
+
+```
+make pileup
+make trim-mismatch
+make model-noise
+```
+
+Regenerate the datasheet's plots from the runs that it names and the model records:
+
+```
+make datasheet-runs
+make plots
+```
+
 `.ci/run` builds everything, including the layout, runs the tests, signs off the feedback network alone and then runs `signoff run signoff/fulrest.toml` over every corner, then prints `signoff/pending`, the list of rows not met yet and parts not built yet. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
 - `doc/design_review.rst` holds the findings of the design review of the plan, with their fixes and the runs that cover them.
 - `doc/failures.md` holds the design failures met so far, with their causes and fixes.
-- `doc/crossings.md` and `doc/wake_mismatch.md` hold the records of `make crossings` and `make wake-mismatch`.
+- `doc/datasheet.md` is the datasheet, with its curves.
+- `doc/crossings.md` and `doc/wake_mismatch.md` hold the records of `make crossings` and `make wake-mismatch`, and `doc/model_records.md` those on the channel model.
