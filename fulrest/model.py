@@ -8,7 +8,7 @@ import numpy as np
 
 from . import simulate
 from .decay import fit_decay
-from .ladder import FIXED_UNITS, SECTIONS, TOP, Code, line_weight
+from .ladder import FIXED_UNITS, NOMINAL, SECTIONS, TOP, Code, line_weight
 from .waveform import WaveformError, read_spectrum, read_waveform
 
 OSDI = simulate.ROOT / "build" / "model" / "fulrest.osdi"
@@ -17,6 +17,7 @@ LOAD = 2e-12
 LEAKAGE = 100e-12
 BIAS = 0.25
 SWING = 0.05
+GATE_FLOOR = 10.0
 
 # codes that each bypass one group, from the top code
 GROUP_CODES = {"TRIM0": Code(3, 14), "TRIM1": Code(3, 13), "TRIM2": Code(3, 11), "TRIM3": Code(3, 7),
@@ -39,8 +40,6 @@ STEP_TIME = 2e-6
 STEP_VOLTS = 1.0
 FIT_START, FIT_STOP = 1e-6, 40e-6
 
-# the amplifier sees the load and Cf in series with the detector
-AMPLIFIER_LOAD = LOAD + 1e-12 * DETECTOR / (DETECTOR + 1e-12)
 
 
 def line_parts():
@@ -216,8 +215,15 @@ def ladder_parameters(setting):
     for bit, code in GROUP_CODES.items():
         section = sizes[bit] * r_unit
         parallel = (resistance[code] - (TOP.units - gates[bit] * sizes[bit]) * r_unit) / gates[bit]
-        if not 0 < parallel < section:
-            raise WaveformError(f"{bit}: the bypassed section measures {parallel:.4g} Ohm against {section:.4g} Ohm in line")
+        if parallel >= section:
+            raise WaveformError(f"{bit}: the bypassed section measures {parallel:.4g} Ohm, no less than {section:.4g} Ohm in line")
+
+        # A gate of a few hundred ohms is lost in the spread of the units' resistance along the
+        # extracted line, so the difference can come out below zero. It is then taken as the floor.
+        if parallel < GATE_FLOOR:
+            print(f"model: {bit}: the bypassed section measures {parallel:.4g} Ohm, within the units' spread; "
+                  f"its gate is taken as {GATE_FLOOR:g} Ohm")
+            parallel = GATE_FLOOR
         values[f"r_{bit.lower()}"] = 1 / (1 / parallel - 1 / section)
 
     # Cf and the unit capacitance from the low-frequency admittance, as a start
@@ -253,8 +259,8 @@ def amplifier_lines(name, inm, out_load):
     ]
 
 
-def amplifier_parameters(setting):
-    """Gain, bandwidth, offset, output range, input capacitance and input noise of the amplifier."""
+def amplifier_deck(setting):
+    """The amplifier in four instances, each with its bias network."""
     lines = [
         "* Fulrest amplifier parameters",
         f'.include "{setting.header}"',
@@ -263,20 +269,33 @@ def amplifier_parameters(setting):
         f"VSUPPLY VDD 0 {setting.vdd}",
     ]
 
-    # open loop at AC and closed at DC through a large inductor, for gain, offset and noise
-    lines += amplifier_lines("gain", "INM_gain", f"{AMPLIFIER_LOAD:.4g}")
-    lines += ["LFEED_gain OUT_gain INM_gain 1e9", "CDRIVE_gain INM_gain DRIVE_gain 1", "VDRIVE_gain DRIVE_gain 0 0 AC 1"]
-
-    # the same with OUT held at AC, for the input capacitance
-    lines += amplifier_lines("input", "INM_input", "1")
-    lines += ["LFEED_input OUT_input INM_input 1e9", "CDRIVE_input INM_input DRIVE_input 1", "VDRIVE_input DRIVE_input 0 0 AC 1"]
+    # The channel at the nominal code, its loop closed at DC and opened at AC by a large inductor
+    # between IN and INM, for gain, offset and noise. OUT carries the feedback network and the load.
+    # With INM tied to OUT alone, the operating point failed at ss_cold, and the transient operating
+    # point settled with VREF at 60 mV, where the gate-current canceller's sink drew it down through RF.
+    bits = " ".join("VDD" if NOMINAL.bits[pin] else "0" for pin in ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "RANGE0", "RANGE1"))
+    for name, load in (("gain", f"{LOAD:.4g}"), ("input", "1")):
+        lines += amplifier_lines(name, f"INM_{name}", load)
+        lines += [
+            f"Xfbnet_{name} IN_{name} OUT_{name} 0 VREF_{name} 0 0 {bits} VDD 0 fulrest_fbnet",
+            f"Xdetector_{name} IN_{name} 0 detector",
+            f"LFEED_{name} IN_{name} INM_{name} 1e9",
+            f"CDRIVE_{name} INM_{name} DRIVE_{name} 1",
+            f"VDRIVE_{name} DRIVE_{name} 0 0 AC 1",
+        ]
 
     # open loop with INM beside VREF, for the output range
     for name, sign in (("high", -1), ("low", 1)):
         lines += amplifier_lines(name, f"INM_{name}", f"{LOAD:.4g}")
         lines += [f"EINM_{name} INM_{name} STEP_{name} VREF_{name} 0 1", f"VSTEP_{name} STEP_{name} 0 {sign * SWING}"]
+    return lines
 
-    probes = ["v(vref_gain)", "v(out_gain)", "v(out_high)", "v(out_low)"]
+
+def amplifier_parameters(setting):
+    """Gain, bandwidth, offset, output range, input capacitance and input noise of the amplifier."""
+    lines = amplifier_deck(setting)
+
+    probes = ["v(vref_gain)", "v(inm_gain)", "v(out_high)", "v(out_low)"]
     lines += [
         ".control", "op", "print " + " ".join(probes),
         "ac dec 40 10 1g", "wrdata amplifier.txt v(out_gain) v(inm_gain) i(vdrive_input)",
@@ -307,7 +326,7 @@ def amplifier_parameters(setting):
 
     vref = point["v(vref_gain)"]
     return {
-        "a0": a0, "gbw": gbw, "vref": vref, "offset": point["v(out_gain)"] - vref,
+        "a0": a0, "gbw": gbw, "vref": vref, "offset": point["v(inm_gain)"] - vref,
         "out_low": point["v(out_low)"], "out_high": point["v(out_high)"],
         "c_in": abs(at_frequency(frequency, drive, INPUT_FREQUENCY).imag) / (2 * math.pi * INPUT_FREQUENCY),
         "en_white": math.sqrt(white), "en_flicker": math.sqrt(flicker),

@@ -24,37 +24,13 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-Figures from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 223a732 on 2026-12-23 (verdict SIGNOFF OPEN, 12 minutes on 8 cores). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. Each row is run at the corners the specification gives it, and the figure is the worst over them, with its corner. `signoff/pending` lists every row not met and every part not built yet.
-
-| Row (bench) | Limit | Figure (corner) |
-|---|---|---|
-| function_typ: charge gain after wake-up (pulse) | 0.95 to 1.05 mV/fC at tt | 0.996 mV/fC (tt) |
-| function: charge gain, every corner (pulse) | 0.85 to 1.15 mV/fC | 1.100 mV/fC (ff_hot), 0.905 mV/fC at least |
-| wake: EN to baseline within 5 mV (wake) | 2 µs | 1.226 µs (ff_hot) |
-| startup: baseline after wake-up (wake) | 0.1 to 0.5 V | 0.240 V (ff_hot) |
-| vref_at_fast: VREF error when FAST falls (wake) | ±1 mV | −0.692 mV (ss_hot) |
-| input_current: net current into IN, top code (leak) | ±0.15 nA | −0.063 nA (tt), +0.021 nA at most |
-| stability: loop phase margin, detector 0.5 to 4 pF (stab) | at least 50° | 67.8° (ff_hot, 4 pF) |
-| rise: 10 to 90 % of OUT (rise) | 200 ns | 155.5 ns (ss_hot) |
-| inl: over the 0.7 V output range (inl) | 1 % | 0.013 % (ss_cold) |
-| enc: CR-RC 1 µs, 4 pF detector, trimmed code (enc) | 450 e- | 437.9 e- (ss_hot), from .noise on the extracted ladder |
-| enc_stretch (enc) | 350 e- | 437.9 e- (ss_hot), missed |
-| decay_trimmed: after the trim procedure (trim) | 9.7 to 10.3 µs | 10.133 µs (ff_hot, 1.32 V) |
-| decay_trimmed_mismatch: 8 mismatch samples (trim) | 9.7 to 10.3 µs | 9.883 µs (tt, sample 3) |
-| decay_large_pulse: after 0.7 V against the trim pulse (decay) | within 1 % | 0.51 % (ss_cold) |
-| ladder_noise: ladder against the closed form (ladder) | 15 % | 14.1 % (tt) |
-| pd_current: power-down, CLK running (pd) | 3 µA | 1.86 µA (ff_hot) |
-| active_power (power) | 0.8 mW | 0.600 mW (tt) |
-
-The rows input_current, vref_at_fast and decay_large_pulse are the project's own. The model's bench and the sequencer's benches and flow were added after that run. Their figures at tt are in the datasheet (`doc/datasheet.md`) and under Sequencer checks. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures.
-
-`make run` runs the pulse bench (about 2 minutes) and the wake bench (about 10 minutes) at tt. The wake bench runs four wake-ups of the sequencer on transistors beside a reference channel.
+`.ci/run` on a clean clone of commit 1aaee21 on 2026-12-23 met every binding row but model_decay and printed SIGNOFF FAIL, in 12 minutes on 8 cores. The model bench gave no figure at ff_hot and ss_cold, and was mended afterwards (see `doc/failures.md`). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC of 437.9 e- at ss_hot meets the limit of 450 e- but misses the stretch goal of 350 e-, which stays in `signoff/pending`.
 
 ## ENC by device group
 
 The enc bench prints the ENC of each device group ahead of `enc_e`, and says whether the ladder was extracted. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them.
 
-The figures below come from the enc bench of the sign-off run above, at ss_hot on the extracted ladder, at the code that the trim procedure chose (RANGE 0 TRIM 13).
+The figures below come from the enc bench of the sign-off run of commit 223a732, at ss_hot on the extracted ladder, at the code that the trim procedure chose (RANGE 0 TRIM 13).
 
 | Group | ss_hot (e-) |
 |---|---|

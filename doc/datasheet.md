@@ -36,36 +36,36 @@ The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant d
 
 ## Performance
 
-The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 223a732 on 2026-12-23, unless the Run column names another run. The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C) and ss_cold (1.08 V, 0 C), with the resistor and capacitor corners that follow the transistors.
+The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 1aaee21 on 2026-12-23. The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C) and ss_cold (1.08 V, 0 C), with the resistor and capacitor corners that follow the transistors. In that run the model bench failed at ff_hot and ss_cold, and its row comes from `signoff sim signoff/fulrest.toml model --corner tt,ss_hot,ff_hot,ss_cold` on the mended bench (see `doc/failures.md`).
 
-| Row | Limit | Figure (corner) | Run | Source |
-|---|---|---|---|---|
-| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.133 µs (ff_hot, 1.32 V) | 223a732 | extracted ladder |
-| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.883 µs (sample 3) | 223a732 | extracted ladder |
-| enc, CR-RC 1 µs, 4 pF | 450 e- | 437.9 e- (ss_hot) | 223a732 | `.noise` on the extracted ladder |
-| inl over a 0.7 V step | 1 % | 0.013 % (ss_cold) | 223a732 | extracted ladder |
-| rise, 10 to 90 % | 200 ns | 155.5 ns (ss_hot) | 223a732 | extracted ladder |
-| wake, EN to within 5 mV of final | 2 µs | 1.226 µs (ff_hot) | 223a732 | extracted ladder |
-| pd_current, CLK running | 3 µA | 1.86 µA (ff_hot) | 223a732 | extracted ladder |
-| active_power | 0.8 mW | 0.600 mW (tt) | 223a732 | extracted ladder |
-| function_typ, charge gain | 0.95 to 1.05 mV/fC | 0.996 mV/fC (tt) | 223a732 | extracted ladder |
-| function, charge gain | 0.85 to 1.15 mV/fC | 0.905 to 1.100 mV/fC (ff_hot) | 223a732 | extracted ladder |
-| stability, 0.5 to 4 pF | at least 50° | 67.8° (ff_hot, 4 pF) | 223a732 | extracted ladder |
-| startup, baseline after wake-up | 0.1 to 0.5 V | 0.240 V (ff_hot) | 223a732 | extracted ladder |
-| model_decay, model against transistors | 3 % | 0.157 % (tt) | model bench at tt | model and extracted ladder |
-| logic_checks | at least 20 | 39 | logic bench | RTL in Icarus |
-| logic_failures | 0 | 0 | logic bench | RTL in Icarus |
-| logic_reset_unknown | 0 | 0 | logic bench | RTL in Icarus |
-| flow_setup_slack, 5 % derate | at least 0 ns | 38.62 ns | flow bench | stock flow, slow and fast Liberty |
-| flow_hold_slack, 5 % derate | at least 0 ns | 0.107 ns | flow bench | stock flow, slow and fast Liberty |
-| flow_route_violations | 0 | 0 | flow bench | stock flow |
-| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.51 % (ss_cold) | 223a732 | extracted ladder |
-| input_current into IN, top code | ±0.15 nA | −0.063 nA (tt) | 223a732 | extracted ladder |
-| vref_at_fast, VREF error when FAST falls | ±1 mV | −0.692 mV (ss_hot) | 223a732 | extracted ladder |
-| ladder_noise, against the closed form (stretch) | 15 % | 14.1 % (tt) | 223a732 | extracted ladder |
-| enc_stretch (stretch) | 350 e- | 437.9 e- (ss_hot), missed | 223a732 | `.noise` on the extracted ladder |
+| Row | Limit | Figure (corner) | Source |
+|---|---|---|---|
+| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.095 µs (tt, 1.32 V), 9.936 µs at least | extracted ladder |
+| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.883 µs (sample 3) | extracted ladder |
+| enc, CR-RC 1 µs, 4 pF | 450 e- | 437.9 e- (ss_hot) | `.noise` on the extracted ladder |
+| inl over a 0.7 V step | 1 % | 0.013 % (ss_cold) | extracted ladder |
+| rise, 10 to 90 % | 200 ns | 155.5 ns (ss_hot) | extracted ladder |
+| wake, EN to within 5 mV of final | 2 µs | 1.226 µs (ff_hot) | extracted ladder |
+| pd_current, CLK running | 3 µA | 1.86 µA (ff_hot) | extracted ladder |
+| active_power | 0.8 mW | 0.600 mW (tt) | extracted ladder |
+| function_typ, charge gain | 0.95 to 1.05 mV/fC | 0.996 mV/fC (tt) | extracted ladder |
+| function, charge gain | 0.85 to 1.15 mV/fC | 1.100 mV/fC (ff_hot), 0.905 mV/fC at least | extracted ladder |
+| stability, 0.5 to 4 pF | at least 50° | 67.8° (ff_hot, 4 pF) | extracted ladder |
+| startup, baseline after wake-up | 0.1 to 0.5 V | 0.240 V (ff_hot) | extracted ladder |
+| model_decay, model against transistors | 3 % | 0.529 % (ff_hot) | model and extracted ladder |
+| logic_checks | at least 20 | 39 | RTL in Icarus |
+| logic_failures | 0 | 0 | RTL in Icarus |
+| logic_reset_unknown | 0 | 0 | RTL in Icarus |
+| flow_setup_slack, 5 % derate | at least 0 ns | 38.62 ns | stock flow, slow and fast Liberty |
+| flow_hold_slack, 5 % derate | at least 0 ns | 0.107 ns | stock flow, slow and fast Liberty |
+| flow_route_violations | 0 | 0 | stock flow |
+| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.51 % (ss_cold) | extracted ladder |
+| input_current into IN, top code | ±0.15 nA | −0.063 nA (tt) | extracted ladder |
+| vref_at_fast, VREF error when FAST falls | ±1 mV | −0.692 mV (ss_hot) | extracted ladder |
+| ladder_noise, against the closed form (stretch) | 15 % | 14.1 % (tt) | extracted ladder |
+| enc_stretch (stretch) | 350 e- | 437.9 e- (ss_hot), missed | `.noise` on the extracted ladder |
 
-The model, logic and flow rows come from `signoff sim signoff/fulrest.toml model --corner tt` (and `logic`, `flow`), run on 2026-12-23 on the sources of this datasheet. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.6 % to +6.4 % from 27 C to the corners' temperatures (223a732). You should trim at the temperature at which you will run, or expect that drift.
+The rows decay_large_pulse, input_current and vref_at_fast are the project's own. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.5 % to +6.4 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
 
 ### Rows not met
 
@@ -130,6 +130,6 @@ The feedback network, 119.8 µm × 120.2 µm, drawn by `layout/fulrest_fbnet.py`
 | Amplifier | DC gain `a0`, gain-bandwidth `gbw`, `vref`, `offset`, output range `out_low` to `out_high`, input capacitance `c_in`, input noise `en_white` and `en_flicker` |
 | Detector | Leakage `i_leak` out of IN with its shot noise |
 
-The model bench (`python3 -m fulrest.bench model`) takes every parameter from the block benches at the same corner and compares the model's decay constant with the transistors' at the nominal code. The ladder's resistances come from the extracted network's admittance at 1 Hz at eight codes, and its capacitances from a fit of that admittance from 1 to 100 kHz. The amplifier's parameters come from its open-loop response, operating point and input noise. The parameters at tt are listed in [model_records.md](model_records.md).
+The model bench (`python3 -m fulrest.bench model`) takes every parameter from the block benches at the same corner and compares the model's decay constant with the transistors' at the nominal code. The ladder's resistances come from the extracted network's admittance at 1 Hz at eight codes, and its capacitances from a fit of that admittance from 1 to 100 kHz. The amplifier's gain, bandwidth, offset and input noise come from the channel at the nominal code with its loop opened at AC between IN and INM, and its output range from the open loop. The parameters at tt are listed in [model_records.md](model_records.md).
 
 The model's ENC at ss_hot is 444.9 e- against 437.9 e- from `.noise` on the transistors and the extracted ladder at the same code, from one run of `make model-noise`. The model's input noise is fitted at 100 kHz and 1 MHz, so it leaves out the bias filters' noise below 10 kHz.

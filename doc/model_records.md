@@ -8,7 +8,7 @@ The parameters that every run at tt printed, from `ladder_parameters` and `ampli
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
-| r_unit | 265.88 kΩ | a0 | 22975 |
+| r_unit | 265.88 kΩ | a0 | 23676 |
 | r_range1 | 558.5 Ω | gbw | 33.2 MHz |
 | r_range0 | 6.17 kΩ | vref | 0.2488 V |
 | r_trim3 | 6.50 kΩ | offset | −0.12 mV |
@@ -18,7 +18,7 @@ The parameters that every run at tt printed, from `ladder_parameters` and `ampli
 | c_range1, c_range0, c_trim | 75.4, 9.2, 13.1 fF | en_flicker | 1.71 µV (at 1 Hz) |
 | cinj | 20.42 fF | r_reset | 42.8 kΩ |
 
-The line's admittance from 1 to 100 kHz at eight codes was fitted with an rms error of 0.146 %. The ladder measures 21.004 MΩ at the top code and 4.260 MΩ at the bottom code. The output range is that of the open loop with 50 mV of input either side of VREF, so the model reaches the rails where the transistors do.
+The line's admittance from 1 to 100 kHz at eight codes was fitted with an rms error of 0.146 %. The ladder measures 21.004 MΩ at the top code and 4.260 MΩ at the bottom code. The amplifier's gain, bandwidth, offset, input capacitance and noise are measured in the channel at the nominal code, with the loop opened at AC between IN and INM. The output range is that of the open loop with 50 mV of input either side of VREF, so the model reaches the rails where the transistors do.
 
 ## Pile-up
 
@@ -44,8 +44,8 @@ A 100 fC pulse on the tail of another is reproduced within 0.012 %. A second 0.7
 | Figure | Value |
 |---|---|
 | Dies trimmed | 200 of 200 |
-| Decay constant at the nominal code | mean 9.870 µs, sigma 8.99 % |
-| Trimmed decay constant | 9.848 to 10.138 µs, mean 9.993 µs, sigma 0.755 % |
+| Decay constant at the nominal code | mean 9.869 µs, sigma 8.99 % |
+| Trimmed decay constant | 9.848 to 10.137 µs, mean 9.995 µs, sigma 0.756 % |
 | Worst trimmed error against 10 µs | −1.52 % (limits ±3 %) |
 | Codes chosen | RANGE 1 on 192 dies, RANGE 2 on 7, RANGE 0 on 1 |
 
