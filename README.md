@@ -24,7 +24,7 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-`.ci/run` on a clean clone of commit 1aaee21 on 2026-12-23 met every binding row but model_decay and printed SIGNOFF FAIL, in 12 minutes on 8 cores. The model bench gave no figure at ff_hot and ss_cold, and was mended afterwards (see `doc/failures.md`). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC of 437.9 e- at ss_hot meets the limit of 450 e- but misses the stretch goal of 350 e-, which stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit b581040 on 2026-12-23 met every binding row and printed SIGNOFF PASS for both configurations, in 12 minutes on 8 cores. Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC of 437.9 e- at ss_hot meets the limit of 450 e- but misses the stretch goal of 350 e-, which stays in `signoff/pending`.
 
 ## ENC by device group
 

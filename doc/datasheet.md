@@ -36,7 +36,7 @@ The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant d
 
 ## Performance
 
-The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 1aaee21 on 2026-12-23. The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C) and ss_cold (1.08 V, 0 C), with the resistor and capacitor corners that follow the transistors. In that run the model bench failed at ff_hot and ss_cold, and its row comes from `signoff sim signoff/fulrest.toml model --corner tt,ss_hot,ff_hot,ss_cold` on the mended bench (see `doc/failures.md`).
+The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit b581040 on 2026-12-23 (verdict SIGNOFF PASS, 12 minutes on 8 cores). The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C) and ss_cold (1.08 V, 0 C), with the resistor and capacitor corners that follow the transistors.
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Records on the channel model
 
-These records run on the Verilog-A model of the channel (`model/fulrest.va`), outside CI, with `records/model.toml`. Each run first takes the model's parameters from the block benches at its corner, on the amplifier and the bias network from their schematics and on the feedback network as extracted from its layout. The runs below were made on 2026-12-23 on the sources of the commit that adds this record.
+These records run on the Verilog-A model of the channel (`model/fulrest.va`), outside CI, with `records/model.toml`. Each run first takes the model's parameters from the block benches at its corner, on the amplifier and the bias network from their schematics and on the feedback network as extracted from its layout. The runs below were made on 2026-12-23 on the sources of commit b581040.
 
 ## Parameters at tt
 
