@@ -82,4 +82,4 @@ The model's output clamp had a softness of 10 mV, so with the second of two 0.7 
 
 ## Model bench at ff_hot and ss_cold
 
-In the first sign-off run with the model bench (commit 1aaee21), it gave no figure at two corners. At ff_hot the RANGE1 gate came out at −419 Ω in parallel with its section. That gate is a few hundred ohms against 2.1 MΩ of line, and the units' resistance varies by more than that along the extracted line, so the difference from the average unit can fall below zero. Such a gate is now taken as 10 Ω, with a line in the log. Four RANGE1 gates of 10 Ω in place of about 500 Ω change the line by about 2 kΩ in 12.5 MΩ, or 0.02 %. At ss_cold the amplifier deck, with INM tied to OUT through the inductor, failed its operating point, and the transient operating point settled with VREF at 60 mV and OUT at VSS. The amplifier is now measured in the channel at the nominal code, with the feedback network and the detector on IN and the inductor between IN and INM, and its operating point converges at every corner. The bench then gives 0.041 to 0.529 % over the four corners.
+In the first sign-off run with the model bench (commit 1aaee21), it gave no figure at two corners. At ff_hot the RANGE1 gate came out at −419 Ω in parallel with its section. That gate is a few hundred ohms against 2.1 MΩ of line, and the units' resistance varies by more than that along the extracted line, so the difference from the average unit can fall below zero. Such a gate is now taken as 10 Ω, with a line in the log. Four RANGE1 gates of 10 Ω in place of about 500 Ω change the 8.2 MΩ of the RANGE 1 TRIM 15 line at ff_hot by about 2 kΩ, or 0.02 %. At ss_cold the amplifier deck, with INM tied to OUT through the inductor, failed its operating point, and the transient operating point settled with VREF at 60 mV and OUT at VSS. The amplifier is now measured in the channel at the nominal code, with the feedback network and the detector on IN and the inductor between IN and INM, and its operating point converges at every corner. The bench then gives 0.041 to 0.529 % over the four corners.
