@@ -359,8 +359,7 @@ def channel_lines(parameters, code, name="channel", cdet=DETECTOR, test_step=Non
     lines += [f"VTEST_{name} TEST_SOURCE_{name} 0 {step}", f"RTEST_{name} TEST_SOURCE_{name} TEST_{name} 1k"]
     points = ["0 0"]
     for start, amount in charges:
-        current = amount / 21e-9
-        points += [f"{start} 0", f"{start + 1e-9} {current}", f"{start + 21e-9} {current}", f"{start + 22e-9} 0"]
+        points += simulate.charge_points(start, amount)
     if charges:
         lines.append(f"ISIGNAL_{name} IN_{name} 0 PWL({' '.join(points)})")
     if sense:

@@ -39,11 +39,6 @@ def lone_and_pair(folder, parameters, charge, spacing):
     return lone, pair
 
 
-def pulse_source(name, start, charge):
-    current = charge / 21e-9
-    return f"{name} IN 0 PWL(0 0 {start} 0 {start + 1e-9} {current} {start + 21e-9} {current} {start + 22e-9} 0)"
-
-
 def transistor_pair(setting, charge, spacing):
     """The same pair of charges on the transistors, for comparison."""
     stop = FIRST + spacing + READ_AFTER + 0.5e-6
@@ -51,7 +46,7 @@ def transistor_pair(setting, charge, spacing):
     for name, pulses in (("lone", 1), ("pair", 2)):
         lines = simulate.channel(setting, NOMINAL, charge=(FIRST, charge))
         if pulses == 2:
-            lines.append(pulse_source("ISECOND", FIRST + spacing, charge))
+            lines.append(f"ISECOND IN 0 PWL(0 0 {' '.join(simulate.charge_points(FIRST + spacing, charge))})")
         run = f"transistor_{name}_{spacing * 1e6:g}us"
         lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {run}.txt v(OUT)", ".endc", ".end"]
         simulate.run("\n".join(lines) + "\n", setting.folder, run)

@@ -53,6 +53,12 @@ def run(deck, folder, name):
     return log
 
 
+def charge_points(start, amount):
+    """PWL points of a detector pulse: the charge drawn out of IN over 21 ns."""
+    current = amount / 21e-9
+    return [f"{start} 0", f"{start + 1e-9} {current}", f"{start + 21e-9} {current}", f"{start + 22e-9} 0"]
+
+
 def channel(setting, code, temp=None, cdet="4p", test_step=None, sense=False, charge=None):
     """The analog channel at a trim code, active, out of reset, with its bench fixture."""
     vdd = setting.vdd
@@ -85,6 +91,5 @@ def channel(setting, code, temp=None, cdet="4p", test_step=None, sense=False, ch
         lines.append("ISIGNAL IN 0 DC 0 AC 1")
     if charge:
         start, amount = charge
-        current = amount / 21e-9
-        lines.append(f"ISIGNAL IN 0 PWL(0 0 {start} 0 {start + 1e-9} {current} {start + 21e-9} {current} {start + 22e-9} 0)")
+        lines.append(f"ISIGNAL IN 0 PWL(0 0 {' '.join(charge_points(start, amount))})")
     return lines
