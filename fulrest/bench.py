@@ -9,14 +9,11 @@ from . import model, simulate
 from .decay import fit_decay
 from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
 from .ladder import NOMINAL, TOP, Code
+from .simulate import FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS
 from .trim import TARGET, TrimError, trim
 from .waveform import WaveformError, read_raw, read_spectrum, read_waveform
 
-STEP_TIME = 2e-6
-STEP_VOLTS = 1.0
-FIT_START, FIT_STOP = 1e-6, 40e-6
 TRIM_TEMP = 27.0
-LEAKAGE = 100e-12
 LARGE_CHARGE = 700e-15
 BOTTOM = Code(0, 0)
 

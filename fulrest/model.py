@@ -9,12 +9,12 @@ import numpy as np
 from . import simulate
 from .decay import fit_decay
 from .ladder import FIXED_UNITS, NOMINAL, SECTIONS, TOP, Code, line_weight
+from .simulate import FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS
 from .waveform import WaveformError, read_spectrum, read_waveform
 
 OSDI = simulate.ROOT / "build" / "model" / "fulrest.osdi"
 DETECTOR = 4e-12
 LOAD = 2e-12
-LEAKAGE = 100e-12
 BIAS = 0.25
 SWING = 0.05
 GATE_FLOOR = 10.0
@@ -34,11 +34,6 @@ INPUT_FREQUENCY = 1e5
 # the noise is fitted over the shaper's band, above the bias filters' own low-frequency noise
 FLICKER_FREQUENCY = 1e5
 WHITE_FREQUENCY = 1e6
-
-# charge response
-STEP_TIME = 2e-6
-STEP_VOLTS = 1.0
-FIT_START, FIT_STOP = 1e-6, 40e-6
 
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from . import bench, model, simulate
 from .enc import enc
 from .ladder import NOMINAL, SECTIONS, FIXED_UNITS, decay_constant, every_code
-from .trim import TrimError, trim
+from .trim import TARGET, TrimError, trim
 from .waveform import WaveformError, read_spectrum, read_waveform
 
 # pile-up
@@ -31,27 +31,27 @@ LOCAL_RESISTANCE = 0.05
 UNIT_AREA_UM2 = 0.42 * 82.0
 
 
-def lone_and_pair(folder, parameters, charge, spacing):
-    """OUT after one charge, and after two charges spacing apart, on the same time grid."""
-    stop = FIRST + spacing + READ_AFTER + 0.5e-6
+def model_pulses(folder, parameters, charge, spacings):
+    """OUT after one charge, once over the longest spacing, and after each pair of charges."""
+    stop = FIRST + max(spacings) + READ_AFTER + 0.5e-6
     lone = model.transient(folder, parameters, NOMINAL, "lone", stop, charges=[(FIRST, charge)])
-    pair = model.transient(folder, parameters, NOMINAL, "pair", stop, charges=[(FIRST, charge), (FIRST + spacing, charge)])
-    return lone, pair
+    for spacing in spacings:
+        stop = FIRST + spacing + READ_AFTER + 0.5e-6
+        yield spacing, lone, model.transient(folder, parameters, NOMINAL, "pair", stop, charges=[(FIRST, charge), (FIRST + spacing, charge)])
 
 
-def transistor_pair(setting, charge, spacing):
-    """The same pair of charges on the transistors, for comparison."""
-    stop = FIRST + spacing + READ_AFTER + 0.5e-6
-    waveforms = []
-    for name, pulses in (("lone", 1), ("pair", 2)):
-        lines = simulate.channel(setting, NOMINAL, charge=(FIRST, charge))
-        if pulses == 2:
-            lines.append(f"ISECOND IN 0 PWL(0 0 {' '.join(simulate.charge_points(FIRST + spacing, charge))})")
-        run = f"transistor_{name}_{spacing * 1e6:g}us"
-        lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {run}.txt v(OUT)", ".endc", ".end"]
-        simulate.run("\n".join(lines) + "\n", setting.folder, run)
-        waveforms.append(read_waveform(setting.folder / f"{run}.txt"))
-    return waveforms
+def transistor_pulses(setting, charge, spacings):
+    """The same on the transistors, for comparison."""
+    def run(name, stop, extra=()):
+        lines = simulate.channel(setting, NOMINAL, charge=(FIRST, charge)) + list(extra)
+        lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {name}.txt v(OUT)", ".endc", ".end"]
+        simulate.run("\n".join(lines) + "\n", setting.folder, name)
+        return read_waveform(setting.folder / f"{name}.txt")
+
+    lone = run("transistor_lone", FIRST + max(spacings) + READ_AFTER + 0.5e-6)
+    for spacing in spacings:
+        second = f"ISECOND IN 0 PWL(0 0 {' '.join(simulate.charge_points(FIRST + spacing, charge))})"
+        yield spacing, lone, run(f"transistor_pair_{spacing * 1e6:g}us", FIRST + spacing + READ_AFTER + 0.5e-6, [second])
 
 
 def second_error(lone, pair, spacing):
@@ -68,8 +68,8 @@ def run_pileup(setting):
     parameters.report()
     rows = []
     for label, charge in CHARGES.items():
-        for spacing in SPACINGS:
-            first, second, error = second_error(*lone_and_pair(setting.folder, parameters, charge, spacing), spacing)
+        for spacing, lone, pair in model_pulses(setting.folder, parameters, charge, SPACINGS):
+            first, second, error = second_error(lone, pair, spacing)
             rows.append((label, charge, spacing, first, second, error))
             print(f"pileup: {label}, second pulse {spacing * 1e6:g} us later: {second * 1e3:.2f} mV against {first * 1e3:.2f} mV, "
                   f"error {error:+.2f} %", flush=True)
@@ -77,11 +77,12 @@ def run_pileup(setting):
         writer = csv.writer(file)
         writer.writerow(["charge", "coulombs", "spacing_s", "lone_v", "second_v", "error_pct"])
         writer.writerows(rows)
+
     # compare the large pulses with the transistors at two spacings
     large = CHARGES["0.7 V step"]
     compared = []
-    for spacing in TRANSISTOR_SPACINGS:
-        _, _, error = second_error(*transistor_pair(setting, large, spacing), spacing)
+    for spacing, lone, pair in transistor_pulses(setting, large, TRANSISTOR_SPACINGS):
+        _, _, error = second_error(lone, pair, spacing)
         modelled = next(row[5] for row in rows if row[1] == large and row[2] == spacing)
         compared.append((spacing, error, modelled))
         print(f"pileup: 0.7 V step, {spacing * 1e6:g} us: {error:+.2f} % on the transistors, {modelled:+.2f} % on the model", flush=True)
@@ -123,7 +124,7 @@ def run_mismatch(setting):
         for code in every_code():
             tau = model.model_decay(setting.folder, nominal, code, name="code")
             writer.writerow([code.range, code.trim, code.units, tau, decay_constant(code, unit_rc, ratio)])
-        print(f"mismatch: decay constant at every code written to codes.csv", flush=True)
+        print("mismatch: decay constant at every code written to codes.csv", flush=True)
 
     # trim every die
     generator = np.random.default_rng(SEED)
@@ -146,7 +147,7 @@ def run_mismatch(setting):
 
     trimmed = np.array([row[4] for row in rows])
     untrimmed = np.array([row[1] for row in rows])
-    error = (trimmed / 10e-6 - 1) * 100
+    error = (trimmed / TARGET - 1) * 100
     print(f"mismatch: {len(rows)} of {INSTANCES} dies trimmed, seed {SEED}")
     print(f"mismatch: untrimmed {untrimmed.mean() * 1e6:.3f} us, sigma {untrimmed.std() / untrimmed.mean() * 100:.2f} %")
     print(f"mismatch: trimmed {trimmed.mean() * 1e6:.4f} us, sigma {trimmed.std() / trimmed.mean() * 100:.3f} %, "

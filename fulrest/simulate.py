@@ -12,6 +12,15 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulat
                      r"Unable to open|is not a valid|Too (few|many) parameters|Undefined parameter", re.M)
 
 
+# test charge: a falling step on TEST, and the window of the decay fit after it
+STEP_TIME = 2e-6
+STEP_VOLTS = 1.0
+FIT_START, FIT_STOP = 1e-6, 40e-6
+
+# the detector's leakage in the bench fixture
+LEAKAGE = 100e-12
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or the sign-off environment is missing."""
 

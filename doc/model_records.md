@@ -26,9 +26,9 @@ The line's admittance from 1 to 100 kHz at eight codes was fitted with an rms er
 
 | Spacing (µs) | 100 fC (%) | 0.7 V step, model (%) | 0.7 V step, transistors (%) |
 |---|---|---|---|
-| 1 | +0.01 | −59.87 | |
+| 1 | +0.01 | −59.88 | |
 | 2 | +0.01 | −51.87 | |
-| 3 | +0.01 | −43.36 | |
+| 3 | +0.01 | −43.37 | |
 | 5 | +0.01 | −28.92 | −28.17 |
 | 7 | +0.01 | −17.12 | |
 | 10 | +0.00 | −3.26 | −3.85 |
