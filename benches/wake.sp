@@ -42,7 +42,11 @@ VOWN_FINAL OWN_FINAL 0 {own_final}
 * code 0 is the nominal code, code 1 the top code
 foreach code 0 1
   if $code = 1
-    alterparam range1=1 range0=1 trim3=1 trim2=1 trim1=1 trim0=1
+    * alterparam takes one parameter a call; range0 and trim3 are already high
+    alterparam range1=1
+    alterparam trim2=1
+    alterparam trim1=1
+    alterparam trim0=1
     reset
   end
   tran 2n 62u 0 200n

@@ -17,7 +17,9 @@ ILEAK IN VSS 100p
 * analog blocks without the sequencer, wired as in the top level
 .subckt channel IN OUT TEST IBIAS PD_N RST FAST TRIM3 TRIM2 TRIM1 TRIM0 RANGE1 RANGE0 VDD VSS
 Xota VREF IN OUT BIASP BIASN PD_N FAST GEN VDD VSS fulrest_ota
-Xbias IBIAS PD_N FAST VREF GEN OUT BIASP BIASN VDD VSS fulrest_bias
+Xbias IBIAS PD_N FAST VREF_FILTER GEN OUT BIASP BIASN VDD VSS fulrest_bias
+* senses the current that the amplifier and the feedback network put into VREF's filter
+VFILTER VREF VREF_FILTER 0
 Xfbnet IN OUT TEST VREF RST FAST TRIM0 TRIM1 TRIM2 TRIM3 RANGE0 RANGE1 VDD VSS fulrest_fbnet
 .ends channel
 
