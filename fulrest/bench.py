@@ -10,7 +10,7 @@ from .decay import fit_decay
 from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
 from .ladder import NOMINAL, TOP, Code
 from .simulate import FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS
-from .trim import TARGET, TrimError, trim
+from .trim import TrimError, refused_report, trim
 from .waveform import WaveformError, read_raw, read_spectrum, read_waveform
 
 TRIM_TEMP = 27.0
@@ -41,13 +41,12 @@ def run_trim(setting):
     try:
         result = trimmed(setting)
     except TrimError as error:
-        # print the nearer end of the range, so that the row shows how far the die falls short
+        # A refused die fails its row, whatever the decay at the nearer end.
         print(f"trim: {error}", flush=True)
         ends = {code: measure_decay(setting, code, TRIM_TEMP) for code in (BOTTOM, TOP)}
-        code = min(ends, key=lambda end: abs(ends[end] - TARGET))
-        print(f"trim: out of range, nearest end {code}")
         print(f"tau_untrimmed_us = {measure_decay(setting, NOMINAL, TRIM_TEMP) * 1e6:.4f}")
-        print(f"tau_us = {ends[code] * 1e6:.4f}")
+        for line in refused_report(ends):
+            print(line)
         return
     print(f"trim: chose {result.code}")
     print(f"tau_untrimmed_us = {result.untrimmed * 1e6:.4f}")

@@ -32,14 +32,16 @@ def worst_error(noise, resistance, capacitance, celsius):
     return float(np.max(np.abs(density[band] / closed - 1)) * 100)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    celsius = float(os.environ.get("SIGNOFF_TEMP", "27"))
+def main(environ=os.environ):
     try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_TEMP") if not environ.get(name)]
+        if missing:
+            raise WaveformError(f"not run by signoff: {', '.join(missing)} unset")
+        folder, celsius = Path(environ["SIGNOFF_DIR"]), float(environ["SIGNOFF_TEMP"])
         noise = read_spectrum(folder / "ladder_noise.txt", 2)
         resistance, capacitance = line_values(read_spectrum(folder / "ladder_differential.txt", 3), read_spectrum(folder / "ladder_common.txt", 3))
         error = worst_error(noise, resistance, capacitance, celsius)
-    except WaveformError as failure:
+    except (WaveformError, ValueError) as failure:
         print(f"ladder: failed: {failure}", file=sys.stderr)
         return 1
     print(f"ladder_r_mohm = {resistance / 1e6:.4f}")

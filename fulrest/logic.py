@@ -31,6 +31,14 @@ FLOW_METRICS = {
 RUNTIME_ERROR = re.compile(r"error|fatal|segmentation", re.I)
 UNDRIVEN = re.compile(r"delayed signal .* will not be driven")
 
+# Lines that the benches print besides their counts
+PROGRESS = re.compile(r"(fulrest_seq_tb|reset test): .*")
+FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
+UNKNOWN_OUTPUT = "unknown output at "
+
+# The reset test prints its first ten unknown samples and counts them all
+UNKNOWN_SHOWN = 10
+
 
 class BenchError(RuntimeError):
     """A bench could not be built, run or read."""
@@ -53,9 +61,12 @@ def kit_models(environ=os.environ):
 
 
 def parse_bench(text, names):
-    """Counts that a bench printed as 'name N', checked against its pass and FAIL lines."""
+    """Counts that a bench printed as 'name N', checked against its pass, FAIL and unknown-output lines.
+
+    Every line must be of a form that the benches print, so an unknown line fails.
+    """
     counts = {}
-    passed = failed = 0
+    passed = failed = unknown = 0
     for number, line in enumerate(text.splitlines(), 1):
         word = line.split(" ", 1)[0]
         if word in names:
@@ -69,8 +80,12 @@ def parse_bench(text, names):
             passed += 1
         elif line.startswith("FAIL: "):
             failed += 1
+        elif line.startswith(UNKNOWN_OUTPUT):
+            unknown += 1
         elif RUNTIME_ERROR.search(line):
             raise BenchError(f"line {number} reports an error: {line!r}")
+        elif not (PROGRESS.fullmatch(line) or FINISH.fullmatch(line.strip()) or not line.strip()):
+            raise BenchError(f"line {number} is of no known form: {line!r}")
     missing = [name for name in names if name not in counts]
     if missing:
         raise BenchError(f"no count printed for {', '.join(missing)}")
@@ -84,6 +99,9 @@ def parse_bench(text, names):
             raise BenchError("the bench made no check")
     if counts.get("samples") == 0:
         raise BenchError("the reset test took no sample")
+    if unknown != min(counts.get("unknown_after_reset", 0), UNKNOWN_SHOWN):
+        raise BenchError(f"{unknown} unknown-output lines disagree with unknown_after_reset "
+                         f"{counts.get('unknown_after_reset', 0)}")
     return counts
 
 

@@ -33,6 +33,18 @@ def best_code(model, target):
     return min(ranked, key=lambda code: abs(model(code) - target))
 
 
+def nearer_end(ends, target=TARGET):
+    """The end of the range whose measured decay constant lies nearer the target."""
+    return min(ends, key=lambda end: abs(ends[end] - target))
+
+
+def refused_report(ends, target=TARGET):
+    """Lines for a die that the procedure refuses: the nearer end as a note, and a decay constant of 0 that fails its row."""
+    code = nearer_end(ends, target)
+    return [f"trim: refused, the nearer end is {code} at {ends[code] * 1e6:.4f} us (a note, not the figure)",
+            "tau_us = 0"]
+
+
 def trim(measure, target=TARGET, ratio=ASSUMED_RATIO, start=NOMINAL, report=print):
     """Measure at the start code, pick a code from the ladder expression, and correct it from each new measurement.
 

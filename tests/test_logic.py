@@ -41,6 +41,32 @@ def test_garbled_bench_output_fails(text):
         parse_bench(text, TESTBENCH)
 
 
+RESET_OUTPUT = """reset test: power-up with CLK and EN unknown
+unknown output at 120.2 ns: CLK 1 EN 0 PD_N x RST 1 FAST 1 READY 0
+unknown output at 121.2 ns: CLK 1 EN 0 PD_N x RST 1 FAST 1 READY 0
+samples 9213
+unknown_after_reset 2
+tests/logic/fulrest_seq_reset_tb.sv:98: $finish called at 931250 (10ps)
+"""
+
+
+def test_unknown_outputs_are_counted():
+    assert parse_bench(RESET_OUTPUT, RESET_TEST) == {"samples": 9213, "unknown_after_reset": 2}
+    shown = "".join(f"unknown output at {n}.2 ns: CLK 1 EN 0 PD_N x RST 1 FAST 1 READY 0\n" for n in range(10))
+    assert parse_bench(shown + "samples 20\nunknown_after_reset 14\n", RESET_TEST)["unknown_after_reset"] == 14
+
+
+@pytest.mark.parametrize("text", [
+    RESET_OUTPUT.replace("unknown_after_reset 2", "unknown_after_reset 0"),
+    RESET_OUTPUT.replace("unknown_after_reset 2", "unknown_after_reset 3"),
+    RESET_OUTPUT + "VCD warning: something new\n",
+    RESET_OUTPUT.replace("reset test: power-up", "reset tset: power-up"),
+])
+def test_unknown_lines_and_mismatched_unknown_counts_fail(text):
+    with pytest.raises(BenchError):
+        parse_bench(text, RESET_TEST)
+
+
 def test_reset_test_without_samples_fails():
     with pytest.raises(BenchError):
         parse_bench("samples 0\nunknown_after_reset 0\n", RESET_TEST)

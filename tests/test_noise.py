@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from fulrest import ladder_check
 from fulrest.noise import corner_frequency, line_current_noise, thermal_current_noise
 
 R, C = 10e6, 0.32e-12
@@ -42,3 +43,21 @@ def test_bad_values_fail():
         line_current_noise(1e3, -R, C)
     with pytest.raises(ValueError):
         line_current_noise(-1.0, R, C)
+
+
+def band_noise(deviations):
+    """Noise of the closed form in the band, with its power off by the given fractions at 1 kHz, 10 kHz, 100 kHz and 1 MHz."""
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    power = line_current_noise(frequency, R, C, 27.0) * (1 + np.array(deviations))
+    return np.column_stack([frequency, np.sqrt(power)])
+
+
+@pytest.mark.parametrize("deviations", [[0.02, -0.08, 0.0, 0.05], [0.05, 0.0, -0.08, 0.02]])
+def test_worst_error_is_the_largest_deviation_in_either_order(deviations):
+    assert ladder_check.worst_error(band_noise(deviations), R, C, 27.0) == pytest.approx(8.0, rel=1e-6)
+
+
+def test_ladder_check_without_its_variables_fails(tmp_path):
+    assert ladder_check.main({}) == 1
+    assert ladder_check.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+    assert ladder_check.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27"}) == 1

@@ -3,7 +3,7 @@
 import pytest
 
 from fulrest.ladder import NOMINAL, TOP, Code, decay_constant, every_code, line_weight
-from fulrest.trim import ASSUMED_RATIO, TrimError, best_code, trim
+from fulrest.trim import ASSUMED_RATIO, TrimError, best_code, nearer_end, refused_report, trim
 
 UNIT_RC = 266e3 * 1e-12
 
@@ -81,3 +81,17 @@ def test_best_code_picks_nearest_in_both_orders():
     middle = (model(below) + model(above)) / 2
     assert best_code(model, middle - 1e-9) == below
     assert best_code(model, middle + 1e-9) == above
+
+
+@pytest.mark.parametrize("bottom, top, nearer", [(9.0e-6, 9.9e-6, TOP), (10.1e-6, 11.0e-6, Code(0, 0)), (9.5e-6, 10.6e-6, Code(0, 0))])
+def test_nearer_end_in_both_orders(bottom, top, nearer):
+    assert nearer_end({Code(0, 0): bottom, TOP: top}) == nearer
+    assert nearer_end({TOP: top, Code(0, 0): bottom}) == nearer
+
+
+def test_refused_die_prints_a_failing_figure():
+    # The top code reaches 9.9 us, inside 9.7 to 10.3 us, yet the die was refused.
+    lines = refused_report({Code(0, 0): 5.0e-6, TOP: 9.9e-6})
+    figures = [line for line in lines if line.startswith("tau_us = ")]
+    assert figures == ["tau_us = 0"]
+    assert "RANGE 3 TRIM 15" in lines[0] and "9.9000 us" in lines[0]
