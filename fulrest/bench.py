@@ -37,20 +37,34 @@ def trimmed(setting):
     return trim(lambda code: measure_decay(setting, code, TRIM_TEMP), report=lambda line: print(line, flush=True))
 
 
-def run_trim(setting):
+def report_trim(measure):
+    """Run the production trim with a decay measurement and print its figures; a refused die prints a failing one."""
     try:
-        result = trimmed(setting)
+        result = trim(measure, report=lambda line: print(line, flush=True))
     except TrimError as error:
-        # A refused die fails its row, whatever the decay at the nearer end.
         print(f"trim: {error}", flush=True)
-        ends = {code: measure_decay(setting, code, TRIM_TEMP) for code in (BOTTOM, TOP)}
-        print(f"tau_untrimmed_us = {measure_decay(setting, NOMINAL, TRIM_TEMP) * 1e6:.4f}")
+        ends = {code: measure(code) for code in (BOTTOM, TOP)}
+        print(f"tau_untrimmed_us = {measure(NOMINAL) * 1e6:.4f}")
         for line in refused_report(ends):
             print(line)
         return
     print(f"trim: chose {result.code}")
     print(f"tau_untrimmed_us = {result.untrimmed * 1e6:.4f}")
     print(f"tau_us = {result.tau * 1e6:.4f}")
+
+
+def run_trim(setting):
+    print(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C", flush=True)
+    report_trim(lambda code: measure_decay(setting, code, TRIM_TEMP))
+
+
+def run_model_trim(setting):
+    print(f"model_trim: the production trim on the channel model, parameters from the block benches at {setting.corner}, "
+          f"{setting.vdd:g} V, {setting.temp:g} C", flush=True)
+    parameters = model.measure_parameters(setting)
+    parameters.report(lambda line: print(line, flush=True))
+    report_trim(lambda code: model.model_decay(setting.folder, parameters, code, name=f"model_r{code.range}_t{code.trim}",
+                                               header=setting.header))
 
 
 def run_drift(setting):
@@ -119,11 +133,12 @@ def run_model(setting):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["trim", "drift", "enc", "decay", "model"])
+    parser.add_argument("bench", choices=["trim", "drift", "enc", "decay", "model", "model_trim"])
     bench = parser.parse_args(argv).bench
     try:
         setting = simulate.Setting()
-        {"trim": run_trim, "drift": run_drift, "enc": run_enc, "decay": run_decay, "model": run_model}[bench](setting)
+        {"trim": run_trim, "drift": run_drift, "enc": run_enc, "decay": run_decay, "model": run_model,
+         "model_trim": run_model_trim}[bench](setting)
     except (simulate.SimulationError, WaveformError, RuntimeError) as error:
         print(f"{bench}: failed: {error}", file=sys.stderr)
         return 1

@@ -15,9 +15,14 @@ from .waveform import WaveformError, read_spectrum, read_waveform
 OSDI = simulate.ROOT / "build" / "model" / "fulrest.osdi"
 DETECTOR = 4e-12
 LOAD = 2e-12
+FBNET = simulate.ROOT / "netlist" / "fulrest_fbnet.spice"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# bias of the line in the AC runs, and OUT's offset from it
 BIAS = 0.25
 SWING = 0.05
-GATE_FLOOR = 10.0
+# half the step across a bypass gate when its resistance is measured
+GATE_STEP = 5e-3
 
 # codes that each bypass one group, from the top code
 GROUP_CODES = {"TRIM0": Code(3, 14), "TRIM1": Code(3, 13), "TRIM2": Code(3, 11), "TRIM3": Code(3, 7),
@@ -171,6 +176,57 @@ def fbnet_line(name, code, rst="0", test_ac=0, out_ac=1):
     ]
 
 
+def bypass_gates(text):
+    """One bypass gate of each control bit from the feedback network's schematic: {bit: [(name, drive, model, sizes, bulk)]}.
+
+    A device belongs to a gate when its gate net is BYP_<bit> or BYPN_<bit> and its drain is not its source.
+    """
+    gates = {}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][0] not in "Xx" or len(words) < 6 or words[5] not in MOS_MODELS:
+            continue
+        drain, gate, source, bulk = words[1:5]
+        match = re.fullmatch(r"BYP(N?)_(\w+)", gate)
+        if not match or drain == source:
+            continue
+        ends = frozenset((drain, source))
+        first = gates.setdefault(match.group(2), (ends, []))
+        if first[0] == ends:
+            first[1].append((words[0], "low" if match.group(1) else "high", words[5], " ".join(words[6:]), bulk))
+    if not gates:
+        raise WaveformError("no bypass gate found in the feedback network")
+    return {bit: devices for bit, (_, devices) in gates.items()}
+
+
+def gate_resistances(setting):
+    """On-resistance of one bypass gate of each bit, its devices alone at the line's bias, with their drives at the rails."""
+    gates = bypass_gates(FBNET.read_text())
+    lines = [
+        "* Fulrest bypass gates",
+        f'.include "{setting.header}"',
+        f"VSUPPLY VDD 0 {setting.vdd}",
+        f"VSWEEP A 0 {BIAS}",
+        f"VLINE B 0 {BIAS}",
+    ]
+    for bit, devices in gates.items():
+        lines.append(f"VM_{bit} A A_{bit} 0")
+        for name, drive, kind, sizes, bulk in devices:
+            level = "VDD" if drive == "high" else "0"
+            lines.append(f"{name}_{bit} A_{bit} {level} B {'VDD' if bulk == 'VDD' else '0'} {kind} {sizes}")
+    lines += [".control", f"dc VSWEEP {BIAS - GATE_STEP} {BIAS + GATE_STEP} {2 * GATE_STEP}"]
+    lines += [f"let g_{bit} = (i(vm_{bit})[1] - i(vm_{bit})[0])/{2 * GATE_STEP}" for bit in gates]
+    lines += ["print " + " ".join(f"g_{bit}" for bit in gates), ".endc", ".end"]
+    log = simulate.run("\n".join(lines) + "\n", setting.folder, "model_gates")
+    resistance = {}
+    for bit, conductance in op_values(log, [f"g_{bit}" for bit in gates]).items():
+        bit = bit[2:]
+        if not conductance > 0:
+            raise WaveformError(f"the {bit} gate shows no positive conductance ({conductance:.4g} S)")
+        resistance[bit] = 1 / conductance
+    return resistance
+
+
 def ladder_parameters(setting):
     """Unit resistance and capacitance, gate resistances, Cf, CINJ and the reset switch of the feedback network."""
     lines = [
@@ -200,26 +256,12 @@ def ladder_parameters(setting):
     capacitance = {code: at_frequency(frequency, admittance[f"c{k}"], CAPACITANCE_FREQUENCY).imag / omega for k, code in enumerate(LADDER_CODES)}
     if min(resistance.values()) <= 0:
         raise WaveformError("a ladder code shows no positive resistance")
+    values = {"r_unit": resistance[TOP] / TOP.units}
 
-    r_unit = resistance[TOP] / TOP.units
-    values = {"r_unit": r_unit}
-
-    # each gate in parallel with its own section, the rest of the line unchanged
-    sizes = {bit: units for bit, units in SECTIONS}
-    gates = {bit: SECTIONS.count((bit, sizes[bit])) for bit in sizes}
-    for bit, code in GROUP_CODES.items():
-        section = sizes[bit] * r_unit
-        parallel = (resistance[code] - (TOP.units - gates[bit] * sizes[bit]) * r_unit) / gates[bit]
-        if parallel >= section:
-            raise WaveformError(f"{bit}: the bypassed section measures {parallel:.4g} Ohm, no less than {section:.4g} Ohm in line")
-
-        # A gate of a few hundred ohms is lost in the spread of the units' resistance along the
-        # extracted line, so the difference can come out below zero. It is then taken as the floor.
-        if parallel < GATE_FLOOR:
-            print(f"model: {bit}: the bypassed section measures {parallel:.4g} Ohm, within the units' spread; "
-                  f"its gate is taken as {GATE_FLOOR:g} Ohm")
-            parallel = GATE_FLOOR
-        values[f"r_{bit.lower()}"] = 1 / (1 / parallel - 1 / section)
+    # Measure each gate by itself, because a gate of a few hundred ohms is lost in the spread
+    # of the units along the line when it is taken from the difference of two codes.
+    for bit, value in gate_resistances(setting).items():
+        values[f"r_{bit.lower()}"] = value
 
     # Cf and the unit capacitance from the low-frequency admittance, as a start
     weights = np.array([line_weight(code) for code in LADDER_CODES])

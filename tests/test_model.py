@@ -102,3 +102,25 @@ def test_dies_are_drawn_from_the_seed():
     second = records.draw_instance(nominal, np.random.default_rng(records.SEED)).values
     assert first == second
     assert set(f"dr{section}" for section in range(1, 12)) <= set(first)
+
+
+GATES = """* feedback network
+XTN1 IN BYP_RANGE1 G1 VSS sg13_hv_nmos w=4u l=0.45u  $ gate
+XTDA1 IN BYPN_RANGE1 IN VSS sg13_hv_nmos w=2u l=0.45u
+XTN2 G1 BYP_RANGE1 G2 VSS sg13_hv_nmos w=4u l=0.45u
+XTN5 G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP5 G4 BYPN_RANGE0 G5 VDD sg13_lv_pmos w=2u l=0.13u
+XR1_1 IN S1_1 VSS rhigh w=0.5u l=82u
+"""
+
+
+def test_bypass_gates_take_one_gate_of_each_bit_without_dummies():
+    gates = model.bypass_gates(GATES)
+    assert list(gates) == ["RANGE1", "RANGE0"]
+    assert gates["RANGE1"] == [("XTN1", "high", "sg13_hv_nmos", "w=4u l=0.45u", "VSS")]
+    assert [(name, drive, bulk) for name, drive, _, _, bulk in gates["RANGE0"]] == [("XTN5", "high", "VSS"), ("XTP5", "low", "VDD")]
+
+
+def test_bypass_gates_refuse_a_netlist_without_gates():
+    with pytest.raises(WaveformError):
+        model.bypass_gates("XR1_1 IN S1_1 VSS rhigh w=0.5u l=82u\n")
