@@ -43,6 +43,7 @@ module fulrest_channel(IN, OUT, TEST, RST, VSS);
     parameter real r_trim2 = 3e3 from (0:inf);
     parameter real r_trim1 = 3e3 from (0:inf);
     parameter real r_trim0 = 3e3 from (0:inf);
+    // an off gate, 1 POhm against the line's tens of MOhm
     parameter real gate_off = 1e-15 from [0:inf);
     parameter real c_range1 = 0 from [0:inf);
     parameter real c_range0 = 0 from [0:inf);
@@ -52,6 +53,7 @@ module fulrest_channel(IN, OUT, TEST, RST, VSS);
     parameter real cf = 1e-12 from (0:inf);
     parameter real cinj = 20e-15 from [0:inf);
     parameter real r_reset = 50e3 from (0:inf);
+    // RST is a logic level, so the switch turns on about halfway up the supply within 0.1 V
     parameter real reset_threshold = 0.6;
     parameter real reset_slope = 0.02 from (0:inf);
 
@@ -62,9 +64,13 @@ module fulrest_channel(IN, OUT, TEST, RST, VSS);
     parameter real offset = 0;
     parameter real out_low = 0.05;
     parameter real out_high = 1.1;
+    // rounds the output limits over 1 mV, so Newton steps stay smooth at the rails
     parameter real clip_softness = 1e-3 from (0:inf);
+    // with the 2 pF load a pole near 800 MHz, far above the loop's crossover of a few MHz
     parameter real r_out = 100 from (0:inf);
+    // scale of the transconductance only: the pole stays at gbw / a0 for any value
     parameter real c_pole = 1e-12 from (0:inf);
+    // stiff against a transconductance of about 0.2 mS, so the limits hold within microvolts
     parameter real g_clamp = 1 from (0:inf);
     parameter real c_in = 1e-12 from [0:inf);
     parameter real en_white = 5e-9 from [0:inf);
