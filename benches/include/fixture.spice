@@ -14,13 +14,16 @@ CDET IN VSS {cdet}
 ILEAK IN VSS 100p
 .ends detector
 
-* analog blocks without the sequencer, wired as in the top level
+* analog blocks without the sequencer, wired as in the top level with its wire loads
 .subckt channel IN OUT TEST IBIAS PD_N RST FAST TRIM3 TRIM2 TRIM1 TRIM0 RANGE1 RANGE0 VDD VSS
 Xota VREF IN OUT BIASP BIASN PD_N FAST GEN VDD VSS fulrest_ota
 Xbias IBIAS PD_N FAST VREF_FILTER GEN OUT BIASP BIASN VDD VSS fulrest_bias
 * senses the current that the amplifier and the feedback network put into VREF's filter
 VFILTER VREF VREF_FILTER 0
 Xfbnet IN OUT TEST VREF RST FAST TRIM0 TRIM1 TRIM2 TRIM3 RANGE0 RANGE1 VDD VSS fulrest_fbnet
+XCWFAST FAST VSS cparasitic c=20f
+XCWPD_N PD_N VSS cparasitic c=15f
+XCWRST RST VSS cparasitic c=10f
 .ends channel
 
 * Host edges of 1 ns are built from four quarter steps of 0.25 ns, so that
