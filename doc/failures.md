@@ -83,3 +83,11 @@ The model's output clamp had a softness of 10 mV, so with the second of two 0.7 
 ## Model bench at ff_hot and ss_cold
 
 In the first sign-off run with the model bench (commit 1aaee21), it gave no figure at two corners. At ff_hot the RANGE1 gate came out at −419 Ω in parallel with its section. That gate is a few hundred ohms against 2.1 MΩ of line, and the units' resistance varies by more than that along the extracted line, so the difference from the average unit can fall below zero. Such a gate is now taken as 10 Ω, with a line in the log. Four RANGE1 gates of 10 Ω in place of about 500 Ω change the 8.2 MΩ of the RANGE 1 TRIM 15 line at ff_hot by about 2 kΩ, or 0.02 %. At ss_cold the amplifier deck, with INM tied to OUT through the inductor, failed its operating point, and the transient operating point settled with VREF at 60 mV and OUT at VSS. The amplifier is now measured in the channel at the nominal code, with the feedback network and the detector on IN and the inductor between IN and INM, and its operating point converges at every corner. The bench then gives 0.041 to 0.529 % over the four corners.
+
+## RANGE1 gate floor in the model
+
+The 10 Ω floor above hid a fit that could not resolve the gate at all, and it left the model's RANGE1 gates at a constant unrelated to the circuit. The model bench now measures each bypass gate by itself, with a 5 mV DC step across the gate alone at its code, and the floor is gone.
+
+## Only the first parameter of an alterparam line
+
+The wake bench's second code was meant to be the top code (RANGE 3, TRIM 15), and it set the code with one `alterparam` line of six parameters. ngspice 45 applies the first name=value of such a line and drops the rest without a message, so the second code had been RANGE 3 TRIM 8. Every bench now gives each parameter its own `alterparam` call, and the leak bench, which steps through three codes, prints each code's resistance so that a code that did not take shows in the log.
