@@ -48,14 +48,14 @@ XMBN BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 * 5 MOhm into the tail gate
 XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=1544u
 * bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
-XMBYTAIL BIASP FAST tail_gate VSS sg13_lv_nmos w=20u l=0.13u
+XMBYTAIL BIASP FAST tail_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
 * 12 pF of gate to VDD, with the tail's own 3.4 pF
 XCTAIL tail_gate VDD cap_cmim w=89.4u l=89.4u
 
 * 500 kOhm into the sink gates, small because NMOS gate leakage reaches 10 nA here at 85 C
 XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=155u
 * bypass while settling, short and wide like the tail's
-XMBYSINK BIASN FAST sink_gate VSS sg13_lv_nmos w=20u l=0.13u
+XMBYSINK BIASN FAST sink_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
 * 12 pF, with the sinks' own 6.4 pF
 XCSINK sink_gate VSS cap_cmim w=89.4u l=89.4u
 
@@ -68,7 +68,7 @@ XM1 fold_left INM common common sg13_lv_pmos w=1000u l=0.5u ng=100
 XM2 fold_right INP common common sg13_lv_pmos w=1000u l=0.5u ng=100
 
 * Folding sinks
-* 15 units of the BIASN diode for 150 uA, 8u long so their gm and 1/f stay well below the pair
+* 15 units of the BIASN diode for 150 uA, 4u long so their gm and 1/f stay well below the pair
 XM5 fold_left sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
 * matches the left sink
 XM6 fold_right sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
@@ -94,21 +94,21 @@ XM11 mirror cascode_p casp_left VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XM12 gate_p cascode_p casp_right VDD sg13_lv_pmos w=40u l=0.5u ng=4
 
 * Class-AB control
-* half the branch current, twice the PMOS stack diode
-XM15 gate_n classab_p gate_p VDD sg13_lv_pmos w=20u l=0.5u ng=2
-* half the branch current, twice the NMOS stack diode
-XM16 gate_p classab_n gate_n VSS sg13_lv_nmos w=8u l=0.5u
+* half the branch current, twice the PMOS stack diode; weak inversion, so it saturates on the 0.1 V that the output gates leave at 1.08 V and 0 C
+XM15 gate_n classab_p gate_p VDD sg13_lv_pmos w=80u l=0.5u ng=8
+* half the branch current, twice the NMOS stack diode, weak inversion like XM15
+XM16 gate_p classab_n gate_n VSS sg13_lv_nmos w=20u l=0.5u ng=2
 
 * Output stage
-* ten units of the stack diode for 50 uA quiescent
-XMPO OUT gate_p VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6
-* ten units of the stack diode, 0.13u long for the higher threshold that the cascode below needs at ff 85 C
+* ten units of the stack diode, about 50 uA quiescent at tt and 30 uA at ss_cold; wide so that the output gates leave XM15 and XM16 about 0.1 V at ss_cold
+XMPO OUT gate_p VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20
+* ten units of the stack diode, 0.13u long for the higher threshold that the cascode above the folding node needs at ff 85 C
 XMNO OUT gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * Compensation
 * 6 pF on each output gate, 12 pF in all for about 30 MHz at ss 85 C
 XCCP comp_p gate_p cap_cmim w=63.2u l=63.2u
-* nulling resistor, a left half-plane zero near 6 MHz; half of this left 49 degrees at slow MOS with fast passives and 4 pF
+* nulling resistor, a left half-plane zero near 6 MHz
 XRZP OUT comp_p VSS rppd w=1u l=15u
 * matches the PMOS side
 XCCN comp_n gate_n cap_cmim w=63.2u l=63.2u
@@ -116,17 +116,22 @@ XCCN comp_n gate_n cap_cmim w=63.2u l=63.2u
 XRZN OUT comp_n VSS rppd w=1u l=15u
 
 * Class-AB bias stacks
-* half a unit of the BIASP diode for 5 uA
-XMABNS classab_n tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
+* The NMOS stack leaves its source about 0.15 V at 1.08 V and 0 C, less than the 0.23 V that a source on the tail line needs, so it hangs from a weak-inversion PMOS line of its own (low_bias).
+* half a unit of the BIASN diode for 5 uA
+XMLOWS low_bias sink_gate VSS VSS sg13_lv_nmos w=2.5u l=4u
+* weak inversion, so its copies saturate at about 0.12 V
+XMLOWD low_bias low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+* copy of the diode for 5 uA
+XMABNS classab_n low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 * replica of XM16 at 5 uA
-XMABN2 classab_n classab_n abn_mid VSS sg13_lv_nmos w=4u l=0.5u
+XMABN2 classab_n classab_n abn_mid VSS sg13_lv_nmos w=10u l=0.5u
 * replica of XMNO at 5 uA
 XMABN1 abn_mid abn_mid VSS VSS sg13_lv_nmos w=1u l=0.13u
 * replica of XMPO at 5 uA
-XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=6u l=0.5u
+XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 * replica of XM15 at 5 uA
-XMABP2 classab_p classab_p abp_mid VDD sg13_lv_pmos w=10u l=0.5u
-* weak inversion, because the stack leaves about 0.2 V here at 1.08 V
+XMABP2 classab_p classab_p abp_mid VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* weak inversion, because the stack leaves about 0.13 V here at 1.08 V and 0 C
 XMABPS classab_p stack_bias VSS VSS sg13_lv_nmos w=10u l=1u
 * half a unit of the BIASP diode for 5 uA
 XMSTS stack_bias tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
@@ -158,6 +163,7 @@ XMOFFTAIL tail_gate PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFMIR mirror PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFGP gate_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFCP cascode_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+XMOFFLOW low_bias PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFABP classab_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 * pull the NMOS gate lines to VSS
 XMOFFBN BIASN pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
@@ -170,8 +176,10 @@ XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Cancel the input gate current
 * The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
-* replica of the pair at its bias, no channel current with drain on source; 0.6 of a side, because both overlaps pass current here, and short, because the overlaps carry most of it and the loop's speed goes as the replica's gate current over its capacitance
-XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=600u l=0.13u ng=60
+* The replica is the pair's own 10/0.5u finger at the pair's bias, with its drain on its source so that no channel current flows.
+* Both of its edges then pass gate current, 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1, because the pair's drains sit 0.08 V above its gates at ff_hot and near them elsewhere.
+* 63 fingers cancel one side to about +0.01 nA at ff_hot and -0.1 nA at ff_cold.
+XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=630u l=0.5u ng=63
 * The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
 * 2 MOhm, 2 mV of drop at ff_hot
 XRREP common replica_source VSS rhigh w=0.5u l=616u
@@ -185,22 +193,32 @@ XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * holds the replica gate at the reference while FAST is high, through the jump of the common node at wake
 XMREPCL replica FAST GEN VSS sg13_lv_nmos w=0.5u l=0.5u
-* sense amplifier tail, a unit of the BIASP diode for 10 uA
-XMSTAIL sense_tail tail_gate VDD VDD sg13_lv_pmos w=6.4u l=2u
-* input on the replica gate, large for low flicker noise, because the loop turns its noise into current through the replica's capacitance
-XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=16u l=4u
+* sense amplifier tail for 5 uA, on the weak-inversion line so that it saturates below the inputs at 1.08 V and 0 C
+XMSTAIL sense_tail low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+* input on the replica gate, 2 um2 of thin oxide, so its own gate current (5 pA at ff_hot) is under 1 % of the replica's
+XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=0.5u
 * input on the unfiltered reference, because sensing VREF itself through its filter closes a positive loop
-XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=16u l=4u
-* mirror load
-XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=2u l=2u
+XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=0.5u
+* mirror load, wide so that the output saturates with the cancelling gates near 0.19 V at ff_hot
+XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
 * mirror load, output to the cancelling gates
-XMSD cancel sense_diode VSS VSS sg13_lv_nmos w=2u l=2u
+XMSD cancel sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
+* The sink and both copies are four equal 6/4u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
 * sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
-XMSINK replica cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
-* copies it off the inverting input
-XMCIN INM cancel VSS VSS sg13_hv_nmos w=0.6u l=4u
-* copies it off the non-inverting input, 5/6 of the sink because the sense input on the replica gate adds its own gate current there
-XMCREF INP cancel VSS VSS sg13_hv_nmos w=0.5u l=4u
+XMSINK1 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMSINK2 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMSINK3 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMSINK4 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
+* copy off the inverting input
+XMCIN1 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCIN2 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCIN3 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCIN4 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
+* copy off the non-inverting input
+XMCREF1 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCREF2 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCREF3 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
 * pulls the cancelling gates to VSS while FAST is high, so the sink draws nothing through the replica clamp from the reference
 XMOFFCAN cancel FAST VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
@@ -222,5 +240,30 @@ XCWREPSOURCE replica_source VSS cparasitic c=10f
 XCWCANCEL cancel VSS cparasitic c=5f
 XCWSENSE sense_tail VSS cparasitic c=5f
 XCWSINK sink_gate VSS cparasitic c=10f
+XCWPD pd VSS cparasitic c=5f
+XCWKICKRC kick_rc VSS cparasitic c=5f
+XCWKICKMID kick_mid VSS cparasitic c=2f
+XCWKICK kick VSS cparasitic c=5f
+XCWKICKN kick_n VSS cparasitic c=5f
+XCWKICKTAIL kick_tail VSS cparasitic c=5f
+XCWKICKSINK kick_sink VSS cparasitic c=5f
+XCWCASN cascode_n VSS cparasitic c=10f
+XCWCASDIODE cascode_diode VSS cparasitic c=5f
+XCWCASP cascode_p VSS cparasitic c=10f
+XCWCASPFOOT cascp_foot VSS cparasitic c=2f
+XCWTOPL top_left VSS cparasitic c=10f
+XCWTOPR top_right VSS cparasitic c=10f
+XCWCASPL casp_left VSS cparasitic c=10f
+XCWCASPR casp_right VSS cparasitic c=10f
+XCWCOMPP comp_p VSS cparasitic c=5f
+XCWCOMPN comp_n VSS cparasitic c=5f
+XCWABP classab_p VSS cparasitic c=10f
+XCWABN classab_n VSS cparasitic c=10f
+XCWABPMID abp_mid VSS cparasitic c=5f
+XCWABNMID abn_mid VSS cparasitic c=5f
+XCWSTACK stack_bias VSS cparasitic c=5f
+XCWLOW low_bias VSS cparasitic c=10f
+XCWFASTN fast_n VSS cparasitic c=5f
+XCWSENSED sense_diode VSS cparasitic c=5f
 
 .ends fulrest_ota
