@@ -195,10 +195,10 @@ XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMREPCL replica FAST GEN VSS sg13_lv_nmos w=0.5u l=0.5u
 * sense amplifier tail for 5 uA, on the weak-inversion line so that it saturates below the inputs at 1.08 V and 0 C
 XMSTAIL sense_tail low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-* input on the replica gate, 2 um2 of thin oxide, so its own gate current (5 pA at ff_hot) is under 1 % of the replica's
-XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=0.5u
+* input on the replica gate, 4 um2 of thin oxide, so its own gate current (about 10 pA at ff_hot) stays near 1 % of the replica's while its flicker noise stays off IN
+XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
 * input on the unfiltered reference, because sensing VREF itself through its filter closes a positive loop
-XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=0.5u
+XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
 * mirror load, wide so that the output saturates with the cancelling gates near 0.19 V at ff_hot
 XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
 * mirror load, output to the cancelling gates
