@@ -162,6 +162,9 @@ def test_unmatched_devices_go_to_the_last_group():
     ("r.xchannel.xbias.xcf4.r1", "VREF generator and filter"),
     ("n.xchannel.xbias.xrf45.nr1", "VREF generator and filter"),
     ("n.xchannel.xota.xmno.nsg13_lv_nmos", "output stage"),
+    ("n.xchannel.xota.xmlows.nsg13_lv_nmos", "output stage"),
+    ("n.xchannel.xota.xmsink3.nsg13_hv_nmos", "gate-current canceller"),
+    ("n.xchannel.xota.xmcref1.nsg13_hv_nmos", "gate-current canceller"),
     ("rsupply", REST),
 ])
 def test_netlist_devices_fall_in_their_groups(device, group):
