@@ -200,6 +200,8 @@ for name, (cell, x, _) in placed.items():
     strips_m1 = boxes(cell, "Metal1", pya.DVector(x, 0))
     for strip, net in zip((strips_m1[0], strips_m1[-1]), devices[name][0][::2]):
         points.setdefault(net, []).append(("device", strip.center().x, strip, name))
+for name, x in taps.items():
+    points.setdefault(devices[name][0][3], []).append(("tap", x, None, name))
 for net in points:
     if net in node_at and net != "OUT":
         points[net].append(("node", node_at[net].x, None, None))
@@ -236,11 +238,13 @@ for net, found in points.items():
             via(x, y, "Metal2", "Metal3")
         elif kind == "line":
             via(x, y, "Metal2", "Metal3")
+        elif kind == "tap":
+            via(x, y, "Metal1", "Metal2")
         elif kind == "port":
             label("Metal2", net, x, y)
 label("Metal2", "IN", spans["IN"][1], bar_top)
 
-# Tie the PMOS wells to VDD and join the thick oxide of each pair
+# Tie each PMOS well to its bulk net and join the thick oxide of each pair
 for group in row:
     for name in group:
         cell, x, active, y = placed[name]
@@ -248,7 +252,8 @@ for group in row:
             well = extent(cell, "NWell", pya.DVector(x, y))
             at = place(well_tap, taps[name], y + active.bottom + tap_size / 2)
             rect("NWell", well.left, well.bottom, at.x + tap_size / 2 + 0.31, max(well.top, at.y + tap_size / 2 + 0.31))
-            vwire("Metal1", at.x, at.y, vdd_y, 0.5)
+            bulk = devices[name][0][3]
+            vwire("Metal1", at.x, at.y, vdd_y if bulk == "VDD" else bar_top - LEVEL * bars[bulk], 0.5 if bulk == "VDD" else 0.2)
     oxides = [extent(placed[name][0], "ThickGateOx", pya.DVector(placed[name][1], placed[name][3])) for name in group]
     oxides = [box for box in oxides if not box.empty()]
     if len(oxides) > 1:

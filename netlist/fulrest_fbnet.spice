@@ -20,9 +20,9 @@ XR1_5 S1_4 S1_5 VSS rhigh w=0.5u l=82u
 XR1_6 S1_5 S1_6 VSS rhigh w=0.5u l=82u
 XR1_7 S1_6 S1_7 VSS rhigh w=0.5u l=82u
 XR1_8 S1_7 G1 VSS rhigh w=0.5u l=82u
-XTN1 IN BYP_RANGE1 G1 VSS sg13_hv_nmos w=16u l=0.45u  $ RANGE1 sections are bypassed only all at once, so both ends sit at IN; thick oxide passes no gate current into the line
-XTDA1 IN BYPN_RANGE1 IN VSS sg13_hv_nmos w=6.75u l=0.45u  $ dummies on both sides take back the channel charge when the gate opens; 6.75 um left the least baseline error at every corner (analog blocks, top code)
-XTDB1 G1 BYPN_RANGE1 G1 VSS sg13_hv_nmos w=6.75u l=0.45u
+XTN1 IN BYP_RANGE1 G1 VSS sg13_hv_nmos w=2.5u l=0.45u  $ 12.4 k at ss_cold with the line at 0.253 V, under 5 % of a unit; thick oxide passes no gate current into the line
+XTDA1 IN BYPN_RANGE1 IN VSS sg13_hv_nmos w=1.25u l=0.45u  $ half of the gate on each side takes back the charge that the gate releases
+XTDB1 G1 BYPN_RANGE1 G1 VSS sg13_hv_nmos w=1.25u l=0.45u
 
 XR2_1 G1 S2_1 VSS rhigh w=0.5u l=82u
 XR2_2 S2_1 S2_2 VSS rhigh w=0.5u l=82u
@@ -32,9 +32,9 @@ XR2_5 S2_4 S2_5 VSS rhigh w=0.5u l=82u
 XR2_6 S2_5 S2_6 VSS rhigh w=0.5u l=82u
 XR2_7 S2_6 S2_7 VSS rhigh w=0.5u l=82u
 XR2_8 S2_7 G2 VSS rhigh w=0.5u l=82u
-XTN2 G1 BYP_RANGE1 G2 VSS sg13_hv_nmos w=16u l=0.45u
-XTDA2 G1 BYPN_RANGE1 G1 VSS sg13_hv_nmos w=6.75u l=0.45u
-XTDB2 G2 BYPN_RANGE1 G2 VSS sg13_hv_nmos w=6.75u l=0.45u
+XTN2 G1 BYP_RANGE1 G2 VSS sg13_hv_nmos w=2.5u l=0.45u
+XTDA2 G1 BYPN_RANGE1 G1 VSS sg13_hv_nmos w=1.25u l=0.45u
+XTDB2 G2 BYPN_RANGE1 G2 VSS sg13_hv_nmos w=1.25u l=0.45u
 
 XR3_1 G2 S3_1 VSS rhigh w=0.5u l=82u
 XR3_2 S3_1 S3_2 VSS rhigh w=0.5u l=82u
@@ -44,9 +44,9 @@ XR3_5 S3_4 S3_5 VSS rhigh w=0.5u l=82u
 XR3_6 S3_5 S3_6 VSS rhigh w=0.5u l=82u
 XR3_7 S3_6 S3_7 VSS rhigh w=0.5u l=82u
 XR3_8 S3_7 G3 VSS rhigh w=0.5u l=82u
-XTN3 G2 BYP_RANGE1 G3 VSS sg13_hv_nmos w=16u l=0.45u
-XTDA3 G2 BYPN_RANGE1 G2 VSS sg13_hv_nmos w=6.75u l=0.45u
-XTDB3 G3 BYPN_RANGE1 G3 VSS sg13_hv_nmos w=6.75u l=0.45u
+XTN3 G2 BYP_RANGE1 G3 VSS sg13_hv_nmos w=2.5u l=0.45u
+XTDA3 G2 BYPN_RANGE1 G2 VSS sg13_hv_nmos w=1.25u l=0.45u
+XTDB3 G3 BYPN_RANGE1 G3 VSS sg13_hv_nmos w=1.25u l=0.45u
 
 XR4_1 G3 S4_1 VSS rhigh w=0.5u l=82u
 XR4_2 S4_1 S4_2 VSS rhigh w=0.5u l=82u
@@ -56,9 +56,9 @@ XR4_5 S4_4 S4_5 VSS rhigh w=0.5u l=82u
 XR4_6 S4_5 S4_6 VSS rhigh w=0.5u l=82u
 XR4_7 S4_6 S4_7 VSS rhigh w=0.5u l=82u
 XR4_8 S4_7 G4 VSS rhigh w=0.5u l=82u
-XTN4 G3 BYP_RANGE1 G4 VSS sg13_hv_nmos w=16u l=0.45u
-XTDA4 G3 BYPN_RANGE1 G3 VSS sg13_hv_nmos w=6.75u l=0.45u
-XTDB4 G4 BYPN_RANGE1 G4 VSS sg13_hv_nmos w=6.75u l=0.45u
+XTN4 G3 BYP_RANGE1 G4 VSS sg13_hv_nmos w=2.5u l=0.45u
+XTDA4 G3 BYPN_RANGE1 G3 VSS sg13_hv_nmos w=1.25u l=0.45u
+XTDB4 G4 BYPN_RANGE1 G4 VSS sg13_hv_nmos w=1.25u l=0.45u
 
 XR5_1 G4 S5_1 VSS rhigh w=0.5u l=82u
 XR5_2 S5_1 S5_2 VSS rhigh w=0.5u l=82u
@@ -68,8 +68,12 @@ XR5_5 S5_4 S5_5 VSS rhigh w=0.5u l=82u
 XR5_6 S5_5 S5_6 VSS rhigh w=0.5u l=82u
 XR5_7 S5_6 S5_7 VSS rhigh w=0.5u l=82u
 XR5_8 S5_7 G5 VSS rhigh w=0.5u l=82u
-XTN5 G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=2u l=0.13u  $ narrow: an on NMOS passes about 90 pA/um of gate current into the line at ff_hot; 2:2 balanced the charge at the nominal code
-XTP5 G4 BYPN_RANGE0 G5 VDD sg13_lv_pmos w=2u l=0.13u  $ carries the upper half of the output range
+
+* Each thin-oxide PMOS has its well on its OUT-side node. Its junctions then never face the line with the
+* supply's reverse bias, which at ff_hot leaked about 11 pA/um into the line, and it has no body effect.
+XTN5A G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=0.15u l=0.13u  $ two minimum-width fingers: 2.5 pA of gate current each into the line at ff_hot, against 180 pA for 2 um
+XTN5B G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP5 G4 BYPN_RANGE0 G5 G5 sg13_lv_pmos w=2u l=0.13u  $ 2 um keeps the gate at or under 32 k from 0.25 to 0.8 V at ss_cold
 
 XR6_1 G5 S6_1 VSS rhigh w=0.5u l=82u
 XR6_2 S6_1 S6_2 VSS rhigh w=0.5u l=82u
@@ -79,8 +83,9 @@ XR6_5 S6_4 S6_5 VSS rhigh w=0.5u l=82u
 XR6_6 S6_5 S6_6 VSS rhigh w=0.5u l=82u
 XR6_7 S6_6 S6_7 VSS rhigh w=0.5u l=82u
 XR6_8 S6_7 G6 VSS rhigh w=0.5u l=82u
-XTN6 G5 BYP_RANGE0 G6 VSS sg13_lv_nmos w=2u l=0.13u
-XTP6 G5 BYPN_RANGE0 G6 VDD sg13_lv_pmos w=2u l=0.13u
+XTN6A G5 BYP_RANGE0 G6 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN6B G5 BYP_RANGE0 G6 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP6 G5 BYPN_RANGE0 G6 G6 sg13_lv_pmos w=2u l=0.13u
 
 XR7_1 G6 S7_1 VSS rhigh w=0.5u l=82u
 XR7_2 S7_1 S7_2 VSS rhigh w=0.5u l=82u
@@ -90,24 +95,28 @@ XR7_5 S7_4 S7_5 VSS rhigh w=0.5u l=82u
 XR7_6 S7_5 S7_6 VSS rhigh w=0.5u l=82u
 XR7_7 S7_6 S7_7 VSS rhigh w=0.5u l=82u
 XR7_8 S7_7 G7 VSS rhigh w=0.5u l=82u
-XTN7 G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=2u l=0.13u
-XTP7 G6 BYPN_TRIM3 G7 VDD sg13_lv_pmos w=2u l=0.13u
+XTN7A G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN7B G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP7 G6 BYPN_TRIM3 G7 G7 sg13_lv_pmos w=2u l=0.13u
 
 XR8_1 G7 S8_1 VSS rhigh w=0.5u l=82u
 XR8_2 S8_1 S8_2 VSS rhigh w=0.5u l=82u
 XR8_3 S8_2 S8_3 VSS rhigh w=0.5u l=82u
 XR8_4 S8_3 G8 VSS rhigh w=0.5u l=82u
-XTN8 G7 BYP_TRIM2 G8 VSS sg13_lv_nmos w=1.5u l=0.13u  $ 1.5:4 balanced the charge at the top code with the RANGE1 dummies
-XTP8 G7 BYPN_TRIM2 G8 VDD sg13_lv_pmos w=4u l=0.13u
+XTN8A G7 BYP_TRIM2 G8 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN8B G7 BYP_TRIM2 G8 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP8 G7 BYPN_TRIM2 G8 G8 sg13_lv_pmos w=2u l=0.13u
 
 XR9_1 G8 S9_1 VSS rhigh w=0.5u l=82u
 XR9_2 S9_1 G9 VSS rhigh w=0.5u l=82u
-XTN9 G8 BYP_TRIM1 G9 VSS sg13_lv_nmos w=1.5u l=0.13u
-XTP9 G8 BYPN_TRIM1 G9 VDD sg13_lv_pmos w=4u l=0.13u
+XTN9A G8 BYP_TRIM1 G9 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN9B G8 BYP_TRIM1 G9 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP9 G8 BYPN_TRIM1 G9 G9 sg13_lv_pmos w=2u l=0.13u
 
 XR10_1 G9 G10 VSS rhigh w=0.5u l=82u
-XTN10 G9 BYP_TRIM0 G10 VSS sg13_lv_nmos w=1.5u l=0.13u
-XTP10 G9 BYPN_TRIM0 G10 VDD sg13_lv_pmos w=4u l=0.13u
+XTN10A G9 BYP_TRIM0 G10 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN10B G9 BYP_TRIM0 G10 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP10 G9 BYPN_TRIM0 G10 G10 sg13_lv_pmos w=2u l=0.13u
 
 * fixed units at the OUT end
 XRF1 G10 F1 VSS rhigh w=0.5u l=82u
@@ -128,19 +137,20 @@ XRF15 F14 F15 VSS rhigh w=0.5u l=82u
 XRF16 F15 OUT VSS rhigh w=0.5u l=82u
 
 * bypass drivers
-* A group is bypassed while its bit is low or FAST is high, so the line settles from both ends in reset.
+* A group's NMOS is on while its bit is low or FAST is high, so the line settles from both ends in reset.
+* The thin-oxide PMOS follow the code alone, so that no PMOS gate moves when FAST falls.
 XFASTN FAST_N FAST VDD VSS sg13g2_inv_1
 XRSTN RST_N RST VDD VSS sg13g2_inv_1
 XBYP_TRIM3 BYP_TRIM3 TRIM3 FAST_N VDD VSS sg13g2_nand2_1
-XBYPN_TRIM3 BYPN_TRIM3 BYP_TRIM3 VDD VSS sg13g2_inv_1
+XBYPN_TRIM3 BYPN_TRIM3 TRIM3 VDD VSS sg13g2_buf_1
 XBYP_TRIM2 BYP_TRIM2 TRIM2 FAST_N VDD VSS sg13g2_nand2_1
-XBYPN_TRIM2 BYPN_TRIM2 BYP_TRIM2 VDD VSS sg13g2_inv_1
+XBYPN_TRIM2 BYPN_TRIM2 TRIM2 VDD VSS sg13g2_buf_1
 XBYP_TRIM1 BYP_TRIM1 TRIM1 FAST_N VDD VSS sg13g2_nand2_1
-XBYPN_TRIM1 BYPN_TRIM1 BYP_TRIM1 VDD VSS sg13g2_inv_1
+XBYPN_TRIM1 BYPN_TRIM1 TRIM1 VDD VSS sg13g2_buf_1
 XBYP_TRIM0 BYP_TRIM0 TRIM0 FAST_N VDD VSS sg13g2_nand2_1
-XBYPN_TRIM0 BYPN_TRIM0 BYP_TRIM0 VDD VSS sg13g2_inv_1
+XBYPN_TRIM0 BYPN_TRIM0 TRIM0 VDD VSS sg13g2_buf_1
 XBYP_RANGE1 BYP_RANGE1 RANGE1 FAST_N VDD VSS sg13g2_nand2_1
 XBYPN_RANGE1 BYPN_RANGE1 BYP_RANGE1 VDD VSS sg13g2_inv_1
 XBYP_RANGE0 BYP_RANGE0 RANGE0 FAST_N VDD VSS sg13g2_nand2_1
-XBYPN_RANGE0 BYPN_RANGE0 BYP_RANGE0 VDD VSS sg13g2_inv_1
+XBYPN_RANGE0 BYPN_RANGE0 RANGE0 VDD VSS sg13g2_buf_1
 .ends fulrest_fbnet
