@@ -201,7 +201,8 @@ for name, (cell, x, _) in placed.items():
     for strip, net in zip((strips_m1[0], strips_m1[-1]), devices[name][0][::2]):
         points.setdefault(net, []).append(("device", strip.center().x, strip, name))
 for name, x in taps.items():
-    points.setdefault(devices[name][0][3], []).append(("tap", x, None, name))
+    if devices[name][0][3] != "VDD":
+        points.setdefault(devices[name][0][3], []).append(("tap", x, None, name))
 for net in points:
     if net in node_at and net != "OUT":
         points[net].append(("node", node_at[net].x, None, None))
@@ -253,7 +254,10 @@ for group in row:
             at = place(well_tap, taps[name], y + active.bottom + tap_size / 2)
             rect("NWell", well.left, well.bottom, at.x + tap_size / 2 + 0.31, max(well.top, at.y + tap_size / 2 + 0.31))
             bulk = devices[name][0][3]
-            vwire("Metal1", at.x, at.y, vdd_y if bulk == "VDD" else bar_top - LEVEL * bars[bulk], 0.5 if bulk == "VDD" else 0.2)
+            if bulk == "VDD":
+                vwire("Metal1", at.x, at.y, vdd_y, 0.5)
+            else:
+                vwire("Metal1", at.x, at.y, bar_top - LEVEL * bars[bulk])
     oxides = [extent(placed[name][0], "ThickGateOx", pya.DVector(placed[name][1], placed[name][3])) for name in group]
     oxides = [box for box in oxides if not box.empty()]
     if len(oxides) > 1:
