@@ -6,8 +6,8 @@ XCF IN OUT cap_cmim w=25.77u l=25.77u  $ 1.00 pF, top plate on IN
 XCINJ IN TEST cap_cmim w=3.6u l=3.6u  $ 20 fF, 0.5 V on TEST gives 10 fC
 
 * reset T-switch and its clamp
-XMR1 IN RST MID VSS sg13_lv_nmos w=0.15u l=0.7u  $ 2 in series: 42 k at ff_hot, 55 k at ss_cold
-XMR2 MID RST OUT VSS sg13_lv_nmos w=0.15u l=0.7u  $ short channel area keeps injection near 0.5 fC
+XMR1 IN RST MID VSS sg13_lv_nmos w=0.15u l=0.7u  $ 2 in series: 39 k at ff_hot, 53 k at ss_cold
+XMR2 MID RST OUT VSS sg13_lv_nmos w=0.15u l=0.7u  $ small channel area: 0.5 to 1.0 fC into IN when RST falls
 XMRC MID RST_N VREF VSS sg13_lv_nmos w=0.15u l=0.13u  $ clamp, carries leakage only
 
 * switched sections, IN end first
