@@ -180,6 +180,7 @@ def bypass_gates(text):
     """One bypass gate of each control bit from the feedback network's schematic: {bit: [(name, drive, model, sizes, bulk)]}.
 
     A device belongs to a gate when its gate net is BYP_<bit> or BYPN_<bit> and its drain is not its source.
+    The bulk is VDD, VSS, or the drain or source when the well sits on the line.
     """
     gates = {}
     for line in text.replace("\n+", " ").splitlines():
@@ -193,7 +194,8 @@ def bypass_gates(text):
         ends = frozenset((drain, source))
         first = gates.setdefault(match.group(2), (ends, []))
         if first[0] == ends:
-            first[1].append((words[0], "low" if match.group(1) else "high", words[5], " ".join(words[6:]), bulk))
+            tie = {drain: "drain", source: "source"}.get(bulk, "VDD" if bulk == "VDD" else "VSS")
+            first[1].append((words[0], "low" if match.group(1) else "high", words[5], " ".join(words[6:]), tie))
     if not gates:
         raise WaveformError("no bypass gate found in the feedback network")
     return {bit: devices for bit, (_, devices) in gates.items()}
@@ -213,7 +215,8 @@ def gate_resistances(setting):
         lines.append(f"VM_{bit} A A_{bit} 0")
         for name, drive, kind, sizes, bulk in devices:
             level = "VDD" if drive == "high" else "0"
-            lines.append(f"{name}_{bit} A_{bit} {level} B {'VDD' if bulk == 'VDD' else '0'} {kind} {sizes}")
+            well = {"VDD": "VDD", "VSS": "0", "drain": f"A_{bit}", "source": "B"}[bulk]
+            lines.append(f"{name}_{bit} A_{bit} {level} B {well} {kind} {sizes}")
     lines += [".control", f"dc VSWEEP {BIAS - GATE_STEP} {BIAS + GATE_STEP} {2 * GATE_STEP}"]
     lines += [f"let g_{bit} = (i(vm_{bit})[1] - i(vm_{bit})[0])/{2 * GATE_STEP}" for bit in gates]
     lines += ["print " + " ".join(f"g_{bit}" for bit in gates), ".endc", ".end"]

@@ -178,8 +178,8 @@ XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 * The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
 * The replica is the pair's own 10/0.5u finger at the pair's bias, with its drain on its source so that no channel current flows.
 * Both of its edges then pass gate current, 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1, because the pair's drains sit 0.08 V above its gates at ff_hot and near them elsewhere.
-* 63 fingers cancel one side to about +0.01 nA at ff_hot and -0.1 nA at ff_cold.
-XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=630u l=0.5u ng=63
+* The count therefore sits between the two fast corners, where the gate current is largest. 58 fingers leave about +0.08 nA at ff_hot and -0.06 nA at ff_cold, with mismatch inside 0.15 nA.
+XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=580u l=0.5u ng=58
 * The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
 * 2 MOhm, 2 mV of drop at ff_hot
 XRREP common replica_source VSS rhigh w=0.5u l=616u

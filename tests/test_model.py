@@ -110,15 +110,24 @@ XTDA1 IN BYPN_RANGE1 IN VSS sg13_hv_nmos w=2u l=0.45u
 XTN2 G1 BYP_RANGE1 G2 VSS sg13_hv_nmos w=4u l=0.45u
 XTN5 G4 BYP_RANGE0 G5 VSS sg13_lv_nmos w=0.5u l=0.13u
 XTP5 G4 BYPN_RANGE0 G5 VDD sg13_lv_pmos w=2u l=0.13u
+XTN7A G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN7B G6 BYP_TRIM3 G7 VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP7 G6 BYPN_TRIM3 G7 G7 sg13_lv_pmos w=2u l=0.13u
 XR1_1 IN S1_1 VSS rhigh w=0.5u l=82u
 """
 
 
 def test_bypass_gates_take_one_gate_of_each_bit_without_dummies():
     gates = model.bypass_gates(GATES)
-    assert list(gates) == ["RANGE1", "RANGE0"]
+    assert list(gates) == ["RANGE1", "RANGE0", "TRIM3"]
     assert gates["RANGE1"] == [("XTN1", "high", "sg13_hv_nmos", "w=4u l=0.45u", "VSS")]
     assert [(name, drive, bulk) for name, drive, _, _, bulk in gates["RANGE0"]] == [("XTN5", "high", "VSS"), ("XTP5", "low", "VDD")]
+
+
+def test_bypass_gates_keep_every_finger_and_a_well_on_the_line():
+    gates = model.bypass_gates(GATES)
+    assert [(name, drive, bulk) for name, drive, _, _, bulk in gates["TRIM3"]] == [
+        ("XTN7A", "high", "VSS"), ("XTN7B", "high", "VSS"), ("XTP7", "low", "source")]
 
 
 def test_bypass_gates_refuse_a_netlist_without_gates():
