@@ -3,18 +3,22 @@ Fulrest wake-up from power-down
 .include include/top_bench.spice
 * KLU solves the extracted coupling capacitors about three times faster than the default solver
 .option klu
-.param charge=700f second_cycles=42 own_final=0
+.param charge=700f second_cycles=42
+.param first_at=0.5u pulse_at=12u down_at=12.2u second_at=12.25u stop_at=62u settle_window=10u
+.csparam pulse_at={pulse_at}
+.csparam stop_at={stop_at}
+.csparam settle_window={settle_window}
 
 * enable at 0.5 us after a long power-down, then a 50 ns power-down at the peak of a 0.7 V pulse
 * The host runs the clock from 0.1 us before each enable until READY, so the run stays short.
-XEN_FIRST EN_SOURCE EN_DOWN host_step at=0.5u
-XEN_DOWN EN_DOWN EN_UP host_step at=12.2u swing=-1
-XEN_UP EN_UP 0 host_step at=12.25u
+XEN_FIRST EN_SOURCE EN_DOWN host_step at={first_at}
+XEN_DOWN EN_DOWN EN_UP host_step at={down_at} swing=-1
+XEN_UP EN_UP 0 host_step at={second_at}
 REN EN_SOURCE EN 1k
-XCLK CLK_SOURCE CLK_SECOND host_clock start=0.4u cycles=42
-XCLK_SECOND CLK_SECOND 0 host_clock start=12.15u cycles={second_cycles}
+XCLK CLK_SOURCE CLK_SECOND host_clock start={first_at-0.1u} cycles=42
+XCLK_SECOND CLK_SECOND 0 host_clock start={second_at-0.1u} cycles={second_cycles}
 RCLK CLK_SOURCE CLK 1k
-ISIGNAL IN 0 PWL(0 0 12u 0 12.001u {charge/21n} 12.021u {charge/21n} 12.022u 0)
+ISIGNAL IN 0 PWL(0 0 {pulse_at} 0 {pulse_at+1n} {charge/21n} {pulse_at+21n} {charge/21n} {pulse_at+22n} 0)
 
 * reference channel, active and out of reset, on its own supply
 * Its state never changes, so its nodes hold the final baseline and VREF of the same circuit.
@@ -31,11 +35,7 @@ Xref_detector REF_IN 0 detector
 CREF_LOAD REF_OUT 0 2p
 Xref_host REF_IBIAS REF_VDD 0 host_mirror
 
-* own_final=1 takes the final values from the channel's own last 5 us. The reference channel draws a
-* mismatch sample of its own, so in a mismatch run it is not the DC solution of the channel under test.
-VOWN_FINAL OWN_FINAL 0 {own_final}
-
-.save v(OWN_FINAL) v(EN) v(OUT) v(REF_OUT) v(xdut.fast) v(xdut.vref) v(xref.vref)
+.save v(EN) v(OUT) v(REF_OUT) v(xdut.fast) v(READY) v(xdut.vref) v(xref.vref)
 
 .control
 * nominal code, then the top code, whose line is the slowest to charge
@@ -49,20 +49,67 @@ foreach code 0 1
     alterparam trim0=1
     reset
   end
-  tran 2n 62u 0 200n
+  tran 2n $&stop_at 0 200n
+  echo "wake: code $code (0 nominal, 1 top)"
+
+  * final values
   meas tran final_v find v(REF_OUT) at=1u
   meas tran vref_final find v(xref.vref) at=1u
-  meas tran fast_falls when v(xdut.fast)=0.5 fall=1
-  meas tran vref_fast find v(xdut.vref) at=fast_falls
-  meas tran baseline_v avg v(OUT) from=57u to=62u
-  meas tran own_final_flag find v(OWN_FINAL) at=1u
-  meas tran vref_late avg v(xdut.vref) from=57u to=62u
-  if own_final_flag > 0.5
-    let final_v = baseline_v
-    let vref_final = vref_late
-  end
-  let vref_err_mv = (vref_fast - vref_final)*1e3
+  let late_from = stop_at - 5u
+  meas tran baseline_v avg v(OUT) from=$&late_from to=$&stop_at
   let baseline_err_mv = (baseline_v - final_v)*1e3
+  print baseline_err_mv
+
+  * A failed measure keeps the value of the previous code, so each one starts from a value that
+  * marks it as missing, and a figure is printed only when every measure under it was found.
+  foreach enable 1 2
+    let enable_at = -1
+    let fast_at = -1
+    let ready_at = -1
+    let window_out = -1
+    meas tran enable_at when v(EN)=0.5 rise=$enable
+    meas tran fast_at when v(xdut.fast)=0.5 fall=$enable
+    meas tran ready_at when v(READY)=0.5 rise=$enable
+
+    * VREF when FAST falls
+    if fast_at > 0
+      meas tran vref_fast find v(xdut.vref) at=$&fast_at
+      let vref_err_mv = (vref_fast - vref_final)*1e3
+      echo "wake: enable $enable, VREF when FAST falls"
+      print vref_err_mv
+    else
+      echo "wake: enable $enable, FAST never falls"
+    end
+
+    * OUT when READY rises, a record
+    if ready_at > 0
+      meas tran out_ready find v(OUT) at=$&ready_at
+      let out_ready_mv = (out_ready - final_v)*1e3
+      echo "wake: enable $enable, OUT when READY rises"
+      print out_ready_mv
+    else
+      echo "wake: enable $enable, READY never rises"
+    end
+
+    * The window runs up to the pulse after the first enable and up to the end after the second.
+    * It must hold at least settle_window inside the transient, or the enable gets no figure.
+    if $enable = 1
+      let window_to = pulse_at
+    else
+      let window_to = stop_at
+    end
+    let shown_to = enable_at + settle_window
+    if enable_at > 0 and shown_to <= window_to
+      meas tran window_out find v(OUT) at=$&shown_to
+    end
+    if window_out < 0
+      echo "wake: enable $enable, no window of OUT after the enable inside the transient"
+      set window_from_$enable = "-1"
+    else
+      set window_from_$enable = "$&enable_at"
+    end
+    set window_to_$enable = "$&window_to"
+  end
 
   * keep the waveforms for the datasheet's plot
   if $code = 0
@@ -71,28 +118,38 @@ foreach code 0 1
     wrdata wake_top.txt v(EN) v(OUT) v(REF_OUT)
   end
 
-  echo "wake: code $code (0 nominal, 1 top)"
-  print vref_err_mv
-  print baseline_err_mv
-
-  * last time outside 5 mV of final after each enable, on an even time grid
+  * Take the last time outside 5 mV of final in each window, on an even time grid. The figure reads 0
+  * only when OUT stays within 5 mV throughout a window that lies inside the transient.
   set final = "$&final_v"
   linearize v(OUT)
   let outside = abs(v(OUT) - $final) gt 5m
-  let first = vecmax(outside*(time gt 0.5u)*(time lt 12u)*time)
-  let second = vecmax(outside*(time gt 12.25u)*time)
-  let wake_us = (first - 0.5u)*1e6
-  if wake_us < 0
-    let wake_us = 0
+  foreach enable 1 2
+    if $enable = 1
+      let window_from = $window_from_1
+      let window_to = $window_to_1
+    else
+      let window_from = $window_from_2
+      let window_to = $window_to_2
+    end
+    if $enable = 1
+      echo "wake: from a long power-down"
+    else
+      echo "wake: after 50 ns of power-down at a 0.7 V peak"
+    end
+    if window_from > 0
+      let last_outside = vecmax(outside*(time ge window_from)*(time le window_to)*time)
+      let wake_us = (last_outside - window_from)*1e6
+      if wake_us < 0
+        let wake_us = 0
+      end
+    else
+      * Print -1 for a window that was never shown, because signoff fails a figure that meets
+      * its lone maximum only by being negative.
+      echo "wake: no figure, the window is not inside the transient"
+      let wake_us = -1
+    end
+    print wake_us
   end
-  echo "wake: from a long power-down"
-  print wake_us
-  let wake_us = (second - 12.25u)*1e6
-  if wake_us < 0
-    let wake_us = 0
-  end
-  echo "wake: after 50 ns of power-down at a 0.7 V peak"
-  print wake_us
 end
 .endc
 .end
