@@ -48,11 +48,26 @@ XMBPSW BIASP en biasp_sw VSS sg13_lv_nmos w=2u l=0.5u
 XMNDN ngate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Generate the reference
-* 22 units for 55 uA, the least current that gives 0.25 V from 5 kOhm or less at ss
-XMPGEN GEN pgate VDD VDD sg13_lv_pmos w=30.8u l=1.4u ng=22
-* 4.17 kOhm at tt, rppd for its 10 percent spread and low TC
-XRGEN GEN gen_foot VSS rppd w=2u l=32u
-* opens the resistor in power-down, wide so its drop is a few mV
+* The follower drives CF while FAST is high, so a kick from the amplifier's inputs late in the window decays
+* with about 0.06 us at every corner. A plain 4.5 kOhm source left 1.3 to 1.6 mV at the second FAST fall at ss.
+* four units for 10 uA into the set branch
+XMPSET gen_set pgate VDD VDD sg13_lv_pmos w=5.6u l=1.4u ng=4
+* one finger of the follower at the same current density, so the two gate-source voltages nearly cancel
+XMNSET gen_set gen_set set_foot VSS sg13_lv_nmos w=10u l=0.2u
+* four units of the load, 24 kOhm, so 10 uA sets 0.25 V
+XRSET1 set_foot set1 VSS rppd w=2u l=41u
+XRSET2 set1 set2 VSS rppd w=2u l=41u
+XRSET3 set2 set3 VSS rppd w=2u l=41u
+XRSET4 set3 set_sw VSS rppd w=2u l=41u
+* opens the set branch in power-down
+XMSETSW set_sw en VSS VSS sg13_lv_nmos w=2u l=0.18u
+* holds the follower off in power-down
+XMSETDN gen_set pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+* 40 to 50 uA, 1.0 to 1.3 mS, four fingers of the set device
+XMNF VDD gen_set GEN VSS sg13_lv_nmos w=40u l=0.2u ng=4
+* one unit of 6 kOhm, 40 uA at 0.25 V
+XRGEN GEN gen_foot VSS rppd w=2u l=41u
+* opens the load in power-down, wide so its drop is a few mV
 XMGEN gen_foot en VSS VSS sg13_lv_nmos w=10u l=0.18u ng=2
 
 * Hold the generator node in power-down
@@ -118,6 +133,7 @@ XCWIBIAS IBIAS VSS cparasitic c=5f
 XCWBIASN BIASN VSS cparasitic c=5f
 XCWBIASP BIASP VSS cparasitic c=5f
 XCWGEN GEN VSS cparasitic c=10f
+XCWGENSET gen_set VSS cparasitic c=5f
 XCWVREF VREF VSS cparasitic c=5f
 XCWOUT OUT VSS cparasitic c=1f
 XCWPD pd VSS cparasitic c=3f
