@@ -62,8 +62,8 @@ $(SEQ_BUILD)/fulrest_seq.spice: rtl/fulrest_seq.sv synth/fulrest_seq.tcl synth/s
 crossings: seq layout
 	signoff sim records/crossings.toml stab leak pd ladder --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs,ff_cold -j $(JOBS) --out build/records/crossings
 
-wake-mismatch: seq layout
-	signoff sim records/wake_mismatch.toml wake --corner tt --samples 8 --at own_final=1 -j $(JOBS) --out build/records/wake_mismatch
+wake-mismatch: layout
+	signoff sim records/wake_mismatch.toml wake_short --corner ff_hot,ff_cold --samples 8 -j $(JOBS) --out build/records/wake_mismatch
 
 # Records on the model: pile-up, and the production trim over mismatch
 pileup: model layout

@@ -1,17 +1,39 @@
 # Wake-up over mismatch
 
-The wake bench was run at tt over 8 fixed-seed mismatch samples, outside CI, with `make wake-mismatch` (`signoff sim records/wake_mismatch.toml wake --corner tt --samples 8 --at own_final=1`), on 2026-12-23. The feedback network was extracted from its layout, and the amplifier, the bias network and the sequencer's standard cells were simulated from their netlists with the kit's mismatch models. Each sample runs the nominal and top codes, each with the wake-up from a long power-down and the second enable after 50 ns of power-down at a 0.7 V peak.
+The short wake bench (`benches/wake_short.sp`) judges each mismatch sample against its own final value. It first solves the operating point of the analog blocks with the channel active and out of reset, which is the DC state that the die settles to. It then sets `active=0`, resets, and runs a transient of 5.2 µs from a long power-down at the top code (RANGE 3 TRIM 15), whose ladder is the slowest to settle. Both analyses run in one ngspice session, so they use the same mismatch sample. The bench leaves out the sequencer and drives PD_N, FAST and RST through 1 kΩ with 1 ns edges on the sequencer's timing, so a sample takes about 5 s.
+
+| Event | Time after PD_N rises |
+|---|---|
+| FAST falls | 24 cycles (1.2 µs) |
+| RST falls | 26 cycles (1.3 µs) |
+| READY would rise | 36 cycles (1.8 µs) |
+
+The whole-circuit wake bench gives the same FAST edge to within 1 ns (1.201 µs after EN at tt). The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| wake_us | Last time that OUT is more than 5 mV from the die's final value, from PD_N. It reads 5.0 µs when OUT is still outside at the end, and −1 when the window is not inside the transient |
+| vref_err_mv | VREF when FAST falls, against the die's final VREF |
+| out_ready_mv | OUT 36 cycles after PD_N, against the die's final value |
+| end_err_mv | OUT at the end of the transient, against the die's final value |
+
+The project row wake_mismatch runs the bench over 8 fixed-seed samples at ff_cold in CI. You can run both fast corners outside CI with `make wake-mismatch`, which uses `records/wake_mismatch.toml` (`signoff sim records/wake_mismatch.toml wake_short --corner ff_hot,ff_cold --samples 8`).
 
 ## Results
 
-| Figure | Limit | Worst of 8 samples | Spread |
-|---|---|---|---|
-| wake_us, EN to within 5 mV of final | 2 µs | 0.686 µs (sample 2) | 0.542 to 0.686 µs, 32 values |
-| baseline_v | 0.1 to 0.5 V | 0.236 V (sample 5) | 0.236 to 0.269 V |
-| vref_err_mv, VREF at FAST's fall against its own mean over 57 to 62 µs | ±1 mV | +0.725 mV (sample 2) | +0.331 to +0.725 mV |
+These figures come from `make wake-mismatch JOBS=1` (76 s for 16 samples). The feedback network was extracted from its layout, and the amplifier and bias network were simulated from their schematics with the kit's mismatch models. The wake row missed at both corners, and vref_at_fast was met.
 
-With `own_final=1` the bench takes the final baseline and VREF from the channel's own mean over its last 5 µs, not from the reference channel. This misses any part of the settling that is slower than the 62 µs run. VREF settles through its filter with about 300 µs, so its error here is a lower bound.
+| Sample | ff_hot wake_us | ff_hot out_ready_mv | ff_hot end_err_mv | ff_hot vref_err_mv | ff_cold wake_us | ff_cold out_ready_mv | ff_cold end_err_mv | ff_cold vref_err_mv |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 1.279 | −1.53 | −0.81 | 0.00 | 5.0 (fail) | −5.90 | −7.07 | +0.28 |
+| 2 | 1.277 | +0.33 | +1.97 | −0.19 | 3.488 (fail) | −5.17 | −4.39 | +0.07 |
+| 3 | 0.632 | −4.96 | −3.04 | +0.37 | 5.0 (fail) | −10.17 | −11.23 | +0.65 |
+| 4 | 0.616 | −4.02 | −2.47 | −0.42 | 5.0 (fail) | −8.91 | −9.94 | −0.24 |
+| 5 | 1.279 | +0.25 | +2.37 | −0.09 | 1.236 | −4.52 | −3.82 | +0.01 |
+| 6 | 5.0 (fail) | −5.14 | −5.34 | −0.39 | 5.0 (fail) | −9.78 | −11.52 | −0.22 |
+| 7 | 1.296 | +0.05 | +1.47 | −0.12 | 5.0 (fail) | −4.77 | −5.82 | +0.12 |
+| 8 | 0.634 | −4.05 | −3.13 | +0.46 | 5.0 (fail) | −9.25 | −10.65 | +0.92 |
 
-## The run against the reference channel
+One die of 8 misses at ff_hot and 7 of 8 at ff_cold, so ff_cold is the corner of the row. The failing dies do not settle late. Their OUT moves away from the final value after RST falls and is still 4 to 12 mV low at 5 µs. That error follows the net current into IN, which the canceller's weak-inversion copies set and which mismatches most when cold. The top code's Rf·Cf of about 16 µs turns that current into a baseline error that a 2 µs window cannot wait out. The fix belongs to the amplifier's canceller and is not in this record.
 
-The first run used the bench as CI runs it, with the reference channel's baseline and VREF as the final values. It missed: wake_us reached 49.75 µs in 14 of 20 values, and vref_err_mv ran from −16.1 to +27.7 mV (sigma 13.2 mV). The reference channel is a second instance of the analog blocks, so it draws a mismatch sample of its own, and its VREF and baseline differ from those of the channel under test by the offsets of the generator and the amplifier (sigma 5.3 mV and 5.4 mV across the samples). That run measured the spread between two channels, not the settling of one, so the record above uses the channel's own final values. The corner runs in CI have no mismatch and keep the reference channel.
+VREF is within ±0.93 mV of each die's final value when FAST falls. What is left is the mismatch of the canceller's copy on the non-inverting input times RF, because the generator settles CF to within 0.2 mV at every corner.
