@@ -49,7 +49,7 @@ XMNDN ngate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Generate the reference
 * The follower drives CF while FAST is high, so a kick from the amplifier's inputs late in the window decays
-* with about 0.06 us at every corner. A plain 4.5 kOhm source left 1.3 to 1.6 mV at the second FAST fall at ss.
+* with 0.05 to 0.08 us at every corner. A plain 4.5 kOhm source left 1.3 to 1.6 mV at the second FAST fall at ss.
 * four units for 10 uA into the set branch
 XMPSET gen_set pgate VDD VDD sg13_lv_pmos w=5.6u l=1.4u ng=4
 * one finger of the follower at the same current density, so the two gate-source voltages nearly cancel
@@ -63,7 +63,7 @@ XRSET4 set3 set_sw VSS rppd w=2u l=41u
 XMSETSW set_sw en VSS VSS sg13_lv_nmos w=2u l=0.18u
 * holds the follower off in power-down
 XMSETDN gen_set pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
-* 40 to 50 uA, 1.0 to 1.3 mS, four fingers of the set device
+* 40 to 50 uA, 0.95 to 1.3 mS, four fingers of the set device
 XMNF VDD gen_set GEN VSS sg13_lv_nmos w=40u l=0.2u ng=4
 * one unit of 6 kOhm, 40 uA at 0.25 V
 XRGEN GEN gen_foot VSS rppd w=2u l=41u
