@@ -61,7 +61,7 @@ foreach code 0 1
   print baseline_err_mv
 
   * A failed measure keeps the value of the previous code, so each one starts from a value that
-  * marks it as missing, and a figure is printed only when every measure under it was found.
+  * marks it as missing. signoff voids a run whose failed measure other figures rest on.
   foreach enable 1 2
     let enable_at = -1
     let fast_at = -1
@@ -92,22 +92,22 @@ foreach code 0 1
     end
 
     * The window runs up to the pulse after the first enable and up to the end after the second.
-    * It must hold at least settle_window inside the transient, or the enable gets no figure.
+    * A window shorter than settle_window is measured past the end of the transient, so the
+    * measure fails and signoff voids the run, because the figure below rests on it.
     if $enable = 1
       let window_to = pulse_at
     else
       let window_to = stop_at
     end
     let shown_to = enable_at + settle_window
-    if enable_at > 0 and shown_to <= window_to
-      meas tran window_out find v(OUT) at=$&shown_to
+    if shown_to > window_to
+      let shown_to = stop_at + settle_window
     end
-    if window_out < 0
-      echo "wake: enable $enable, no window of OUT after the enable inside the transient"
-      set window_from_$enable = "-1"
-    else
-      set window_from_$enable = "$&enable_at"
-    end
+    meas tran window_out find v(OUT) at=$&shown_to
+    let out_window_mv = (window_out - final_v)*1e3
+    echo "wake: enable $enable, OUT settle_window after the enable"
+    print out_window_mv
+    set window_from_$enable = "$&enable_at"
     set window_to_$enable = "$&window_to"
   end
 
@@ -119,7 +119,7 @@ foreach code 0 1
   end
 
   * Take the last time outside 5 mV of final in each window, on an even time grid. The figure reads 0
-  * only when OUT stays within 5 mV throughout a window that lies inside the transient.
+  * only when OUT stays within 5 mV throughout a window that the transient shows.
   set final = "$&final_v"
   linearize v(OUT)
   let outside = abs(v(OUT) - $final) gt 5m
@@ -127,26 +127,16 @@ foreach code 0 1
     if $enable = 1
       let window_from = $window_from_1
       let window_to = $window_to_1
+      echo "wake: from a long power-down"
     else
       let window_from = $window_from_2
       let window_to = $window_to_2
-    end
-    if $enable = 1
-      echo "wake: from a long power-down"
-    else
       echo "wake: after 50 ns of power-down at a 0.7 V peak"
     end
-    if window_from > 0
-      let last_outside = vecmax(outside*(time ge window_from)*(time le window_to)*time)
-      let wake_us = (last_outside - window_from)*1e6
-      if wake_us < 0
-        let wake_us = 0
-      end
-    else
-      * Print -1 for a window that was never shown, because signoff fails a figure that meets
-      * its lone maximum only by being negative.
-      echo "wake: no figure, the window is not inside the transient"
-      let wake_us = -1
+    let last_outside = vecmax(outside*(time ge window_from)*(time le window_to)*time)
+    let wake_us = (last_outside - window_from)*1e6
+    if wake_us < 0
+      let wake_us = 0
     end
     print wake_us
   end

@@ -94,29 +94,23 @@ if enable_found > 0
   print out_ready_mv
 end
 
-* OUT must be shown for settle_window after the enable inside the transient, or the figure is -1.
+* OUT must be shown for settle_window after the enable. When that runs past the transient, this
+* measure fails, and signoff voids the run because the figure below rests on it.
 let shown_to = enable_found + settle_window
-if enable_found > 0 and shown_to <= stop_at
-  meas tran window_out find v(OUT) at=$&shown_to
-end
-if window_out < 0
-  * Print -1 for a window that was never shown, because signoff fails a figure that meets
-  * its lone maximum only by being negative.
-  echo "wake_short: no figure, the window is not inside the transient"
-  let wake_us = -1
-else
-  set window_from = "$&enable_found"
-  let end_err_mv = (v(OUT)[length(v(OUT)) - 1] - $final)*1e3
-  print end_err_mv
+meas tran window_out find v(OUT) at=$&shown_to
+let out_window_mv = (window_out - $final)*1e3
+print out_window_mv
+set window_from = "$&enable_found"
+let end_err_mv = (v(OUT)[length(v(OUT)) - 1] - $final)*1e3
+print end_err_mv
 
-  * last time outside 5 mV of the die's own final value, on an even time grid
-  linearize v(OUT)
-  let outside = abs(v(OUT) - $final) gt 5m
-  let last_outside = vecmax(outside*(time ge $window_from)*time)
-  let wake_us = (last_outside - $window_from)*1e6
-  if wake_us < 0
-    let wake_us = 0
-  end
+* last time outside 5 mV of the die's own final value, on an even time grid
+linearize v(OUT)
+let outside = abs(v(OUT) - $final) gt 5m
+let last_outside = vecmax(outside*(time ge $window_from)*time)
+let wake_us = (last_outside - $window_from)*1e6
+if wake_us < 0
+  let wake_us = 0
 end
 print wake_us
 .endc
