@@ -52,7 +52,7 @@ foreach code 0 1
   tran 2n $&stop_at 0 200n
   echo "wake: code $code (0 nominal, 1 top)"
 
-  * final values
+  * take the final values from the reference channel
   meas tran final_v find v(REF_OUT) at=1u
   meas tran vref_final find v(xref.vref) at=1u
   let late_from = stop_at - 5u
@@ -71,7 +71,7 @@ foreach code 0 1
     meas tran fast_at when v(xdut.fast)=0.5 fall=$enable
     meas tran ready_at when v(READY)=0.5 rise=$enable
 
-    * VREF when FAST falls
+    * compare VREF when FAST falls
     if fast_at > 0
       meas tran vref_fast find v(xdut.vref) at=$&fast_at
       let vref_err_mv = (vref_fast - vref_final)*1e3
@@ -81,7 +81,7 @@ foreach code 0 1
       echo "wake: enable $enable, FAST never falls"
     end
 
-    * OUT when READY rises, a record
+    * compare OUT when READY rises, a record
     if ready_at > 0
       meas tran out_ready find v(OUT) at=$&ready_at
       let out_ready_mv = (out_ready - final_v)*1e3

@@ -57,7 +57,7 @@ Xhost IBIAS HOST_VDD 0 host_mirror
 .save v(OUT) v(PD_N) v(FAST) v(RST) v(xchannel.vref)
 
 .control
-* final values of this die: its own operating point, active and out of reset
+* take the final values of this die from its own operating point, active and out of reset
 op
 let final_v = v(OUT)
 let vref_final = v(xchannel.vref)
@@ -65,7 +65,7 @@ print final_v vref_final
 set final = "$&final_v"
 set vref_final = "$&vref_final"
 
-* wake-up of the same die from a long power-down
+* wake the same die from a long power-down
 alterparam active=0
 reset
 tran 1n $&stop_at 0 50n
@@ -79,14 +79,14 @@ let window_out = -1
 meas tran enable_found when v(PD_N)=0.5 rise=1
 meas tran fast_found when v(FAST)=0.5 fall=1
 
-* VREF when FAST falls
+* compare VREF when FAST falls
 if fast_found > 0
   meas tran vref_fast find v(xchannel.vref) at=$&fast_found
   let vref_err_mv = (vref_fast - $vref_final)*1e3
   print vref_err_mv
 end
 
-* OUT when READY would rise, 36 cycles after the enable
+* compare OUT when READY would rise, 36 cycles after the enable
 if enable_found > 0
   let ready_at = enable_found + 36*cycle
   meas tran out_at_ready find v(OUT) at=$&ready_at
@@ -104,7 +104,7 @@ set window_from = "$&enable_found"
 let end_err_mv = (v(OUT)[length(v(OUT)) - 1] - $final)*1e3
 print end_err_mv
 
-* last time outside 5 mV of the die's own final value, on an even time grid
+* find the last time outside 5 mV of the die's own final value, on an even time grid
 linearize v(OUT)
 let outside = abs(v(OUT) - $final) gt 5m
 let last_outside = vecmax(outside*(time ge $window_from)*time)

@@ -12,10 +12,13 @@ The whole-circuit wake bench gives the same FAST edge to within 1 ns (1.201 µs 
 
 | Figure | Meaning |
 |---|---|
-| wake_us | Last time that OUT is more than 5 mV from the die's final value, from PD_N. It reads 5.0 µs when OUT is still outside at the end, and −1 when the window is not inside the transient |
+| wake_us | Last time that OUT is more than 5 mV from the die's final value, from PD_N. It reads 5.0 µs when OUT is still outside at the end |
 | vref_err_mv | VREF when FAST falls, against the die's final VREF |
 | out_ready_mv | OUT 36 cycles after PD_N, against the die's final value |
+| out_window_mv | OUT 4 µs after PD_N, against the die's final value |
 | end_err_mv | OUT at the end of the transient, against the die's final value |
+
+The transient must show OUT for 4 µs after PD_N. If you shorten it below that, the measure at 4 µs fails and signoff voids the run, so every row on it fails. The wake bench does the same for its two windows.
 
 The project row wake_mismatch runs the bench over 8 fixed-seed samples at ff_cold in CI. You can run both fast corners outside CI with `make wake-mismatch`, which uses `records/wake_mismatch.toml` (`signoff sim records/wake_mismatch.toml wake_short --corner ff_hot,ff_cold --samples 8`).
 
