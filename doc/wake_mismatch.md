@@ -37,6 +37,6 @@ These figures come from `make wake-mismatch JOBS=1` (76 s for 16 samples). The f
 | 7 | 1.296 | +0.05 | +1.47 | −0.12 | 5.0 (fail) | −4.77 | −5.82 | +0.12 |
 | 8 | 0.634 | −4.05 | −3.13 | +0.46 | 5.0 (fail) | −9.25 | −10.65 | +0.92 |
 
-One die of 8 misses at ff_hot and 7 of 8 at ff_cold, so ff_cold is the corner of the row. The failing dies do not settle late. Their OUT moves away from the final value after RST falls and is still 4 to 12 mV low at 5 µs. That error follows the net current into IN, which the canceller's weak-inversion copies set and which mismatches most when cold. The top code's Rf·Cf of about 16 µs turns that current into a baseline error that a 2 µs window cannot wait out. The fix belongs to the amplifier's canceller and is not in this record.
+One die of 8 misses at ff_hot and 7 of 8 at ff_cold, so ff_cold is the corner of the row. The failing dies are still 4 to 12 mV below their final value at 5 µs, and their error grows after RST falls. It then decays with the top code's Rf·Cf of about 16 µs, as a DC current into IN that the loop must carry through Rf would. That points at the net current into IN over mismatch, which the amplifier's canceller sets, but this record does not measure that current at ff_cold. The same deck of ff_cold sample 3, run by hand to 100 µs, came within 5 mV at 14.7 µs and ended 0.64 mV from its operating point, so the operating point is the value that the die settles to. The bias network is not the cause, because VREF is settled when FAST falls.
 
 VREF is within ±0.93 mV of each die's final value when FAST falls. What is left is the mismatch of the canceller's copy on the non-inverting input times RF, because the generator settles CF to within 0.2 mV at every corner.
