@@ -33,7 +33,8 @@ VTRIM0 TRIM0_SOURCE 0 {trim0*vdd}
 RTRIM0 TRIM0_SOURCE TRIM0 1k
 
 * sequencer's outputs on its timing, 1 ns edges in quarter steps
-* PD_N rises with EN, FAST falls 24 cycles later and RST 26 cycles later.
+* PD_N rises with EN, FAST falls 24 cycles later and RST 26 cycles later. The sequencer takes one
+* cycle less when EN rises on a clock edge, so these times start the loop at the latest.
 VPD PD_SOURCE 0 PWL(0 {active*vdd} {enable_at} {active*vdd}
 + {enable_at+0.25n} {(active+(1-active)/4)*vdd} {enable_at+0.5n} {(active+(1-active)/2)*vdd}
 + {enable_at+0.75n} {(active+3*(1-active)/4)*vdd} {enable_at+1n} {vdd})

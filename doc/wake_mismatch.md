@@ -8,7 +8,7 @@ The short wake bench (`benches/wake_short.sp`) judges each mismatch sample again
 | RST falls | 26 cycles (1.3 µs) |
 | READY would rise | 36 cycles (1.8 µs) |
 
-The whole-circuit wake bench gives the same FAST edge to within 1 ns (1.201 µs after EN at tt). The bench prints these figures:
+The whole-circuit wake bench gives the same edges to within 1 ns at tt, ss_hot and ss_cold (FAST 1.201 µs and READY 1.801 µs after EN). At ff_hot the sequencer took one cycle less (FAST at 1.151 µs and READY at 1.751 µs), because EN rises on a clock edge in that bench and the synchroniser caught the edge. The short bench keeps the later count, which starts the loop at the latest. It prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -24,7 +24,7 @@ The project row wake_mismatch runs the bench over 8 fixed-seed samples at ff_col
 
 ## Results
 
-These figures come from `make wake-mismatch JOBS=1` (76 s for 16 samples). The feedback network was extracted from its layout, and the amplifier and bias network were simulated from their schematics with the kit's mismatch models. The wake row missed at both corners, and vref_at_fast was met.
+These figures come from `make wake-mismatch JOBS=1` (87 s for 16 samples). The feedback network was extracted from its layout, and the amplifier and bias network were simulated from their schematics with the kit's mismatch models. The wake row missed at both corners, and vref_at_fast was met.
 
 | Sample | ff_hot wake_us | ff_hot out_ready_mv | ff_hot end_err_mv | ff_hot vref_err_mv | ff_cold wake_us | ff_cold out_ready_mv | ff_cold end_err_mv | ff_cold vref_err_mv |
 |---|---|---|---|---|---|---|---|---|
