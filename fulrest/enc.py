@@ -21,7 +21,7 @@ GROUPS = (
     ("filtered bias lines", r"\.xota\.x(rf(tail|sink|cn)|c(tail|sink|fcn)|mby(tail|sink|cn)|mb[pn]|mc(ns|n|ps|p)|rcp|[mr]k(tail|sink))\."),
     ("gate-current canceller", r"\.xota\.x(mrep|mrepcl|mrepbyp?|rrep|crep|mfast[pn]|mstail|ms[a-d]|msink\d*|mcin\d*|mcref\d*|moffcan)\."),
     ("bypass gates, reset and IN", r"\.xfbnet\..*\.nsg13_(lv|hv)_[np]mos$"),
-    ("VREF generator and filter", r"\.xbias\.x(rgen|mpgen|mgen|rf\d+|cf\d+|mby[np]|rk[tb]\d+)\."),
+    ("VREF generator and filter", r"\.xbias\.x(rgen|mpgen|mgen|mpset|mnset|rset\d+|msetsw|msetdn|mnf|mout|rf\d+|cf\d+|mby[np]|rk[tb]\d+)\."),
     ("bias mirrors", r"\.xbias\.x(mpin|msw[np]\d*|mpup|mpbn|mpfd|mnin|mnbp|mbpsw|mndn)\."),
     ("host bias mirror", r"^n\.xhost\."),
     ("output stage", r"\.xota\.x(mpo|mno|m1[56]|mab\w+|mlow[sd]|msts|mstack|rz[pn]|cc[pn])\."),

@@ -161,6 +161,8 @@ def test_unmatched_devices_go_to_the_last_group():
     ("r.xchannel.xota.xctail.r1", "filtered bias lines"),
     ("r.xchannel.xbias.xcf4.r1", "VREF generator and filter"),
     ("n.xchannel.xbias.xrf45.nr1", "VREF generator and filter"),
+    ("n.xchannel.xbias.xmnf.nsg13_lv_nmos", "VREF generator and filter"),
+    ("n.xchannel.xbias.xrset3.nr1", "VREF generator and filter"),
     ("n.xchannel.xota.xmno.nsg13_lv_nmos", "output stage"),
     ("n.xchannel.xota.xmlows.nsg13_lv_nmos", "output stage"),
     ("n.xchannel.xota.xmsink3.nsg13_hv_nmos", "gate-current canceller"),
