@@ -60,7 +60,7 @@ $(SEQ_BUILD)/fulrest_seq.spice: rtl/fulrest_seq.sv synth/fulrest_seq.tcl synth/s
 
 # Records outside CI: crossings of the ranges, and the wake-up over mismatch
 crossings: seq layout
-	signoff sim records/crossings.toml stab leak pd ladder --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs,ff_cold -j $(JOBS) --out build/records/crossings
+	signoff sim records/crossings.toml stab leak pd ladder supply_step --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs,ff_cold -j $(JOBS) --out build/records/crossings
 
 wake-mismatch: layout
 	signoff sim records/wake_mismatch.toml wake_short --corner ff_hot,ff_cold --samples 8 -j $(JOBS) --out build/records/wake_mismatch

@@ -199,3 +199,157 @@ run that covers it.
      - minor
      - Each pending reason states the figures of the run that it names.
      - ``signoff/pending``
+
+Review of the corners and the drawn feedback network
+----------------------------------------------------
+
+The circuit that signed off with its feedback network drawn was measured
+outside its own benches: at ff MOS, 1.32 V and 0 C, over mismatch at ff_hot,
+at every code, and at every fall of FAST. The cases below are the faults that
+this showed, with the change made and the run that covers it. ff_cold (ff,
+1.32 V, 0 C, passives at bcs) is now a fifth corner of the locked limits, so
+every row judged at every corner also runs there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff_cold the wake bench's top code took 8.5 us (limit 2 us). The
+       16 um thick-oxide RANGE1 gates released about 20 fC into the line
+       when FAST fell, and their dummies cancelled it only at the four first
+       corners. With both ends held, the line's slowest mode decays with
+       R C / pi^2, 1.1 to 1.8 us at the top code at ff_cold, so returning the
+       gates early cannot empty it before RST falls.
+     - serious
+     - The RANGE1 gates are 2.5/0.45 um, the smallest that stays under 5 % of
+       a unit at ss_cold (12.4 kOhm against 13.3 kOhm), with dummies of half
+       their width. The charge into IN when FAST falls is 1.0 to 1.6 fC at
+       every corner, against 12.5 to 19.8 fC before, so the released charge
+       holds its own share of the budget without a balance. With the dummies
+       at 1.0 and 1.5 um the top code's wake-up at ss_cold and ff_cold moved
+       by 10 ns or less.
+     - wake bench at every corner, both codes, both enables (``wake``);
+       short wake bench over 8 samples at ff_cold (``wake_mismatch``)
+   * - The canceller's sink and copies were 0.6/4 um thick-oxide NMOS in weak
+       inversion. Over 8 samples at ff_hot the current into IN spanned -0.197
+       to +0.196 nA, and a die at -0.24 nA woke in 4.5 us.
+     - serious
+     - The sink and each copy are four 6/4 um units (96 um2, 40 times the
+       area), equal and placed for a common-centroid drawing.
+     - leak bench over 8 samples at ff_hot and ff_cold
+       (``input_current_mismatch``), short wake bench over 8 samples at
+       ff_cold (``wake_mismatch``)
+   * - The row on the current into IN was judged at the top code, where every
+       thin-oxide bypass NMOS is off. At ff_hot it gave +0.021 nA there,
+       +0.207 nA at the nominal code and +1.05 nA at code 0. The on NMOS
+       passed 130 to 180 pA each, and each PMOS well on VDD leaked 11 to
+       20 pA/um into the line. Thick-oxide gates would turn off on the nodes
+       that rise to 0.54 to 0.67 V during a 0.7 V pulse at 1.08 V and 0 C.
+     - serious
+     - Each thin-oxide gate keeps an NMOS and a PMOS, so it conducts on every
+       node, but the NMOS is two 0.15/0.13 um fingers (2.5 pA each at
+       ff_hot) and the 2 um PMOS has its well on its OUT-side node, so no
+       well junction sees the supply. The PMOS gate follows the code alone,
+       so FAST moves no PMOS gate. The three codes now differ by 8 pA or
+       less at every corner.
+     - leak bench at the bottom, nominal and top codes at every corner
+       (``input_current``), decay bench at ss_cold (``decay_large_pulse``),
+       ladder bench (``ladder_noise``)
+   * - XM1's gate current met 0.97 of itself in its copy, but XM2's met 0.84,
+       because the copy on the non-inverting input was 5/6 of the sink. The
+       thin-oxide sense input added 0.375 nA to the replica node.
+     - serious
+     - The two copies are equal. The sense inputs are 4/1 um of thin oxide,
+       about 10 pA at ff_hot (1 % of the replica's current), on a 5 uA tail
+       that stays in saturation at ss_cold (0.319 V against 0.115 V). The
+       replica is the pair's own finger with its drain on its source. Its
+       finger passes 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1,
+       because the folding nodes sit 0.08 V above the inputs at ff_hot and
+       near them elsewhere, so its 58 fingers are placed between the two
+       fast corners. The leak bench prints the net current into VREF's
+       filter as well.
+     - leak bench (``iin_na``, ``ivref_na``) at every corner and over 8
+       samples at ff_hot and ff_cold, enc bench at ss_hot with its
+       breakdown, ``make crossings``
+   * - At ss_cold the class-AB stacks sat in triode (Vds 0.113 V against
+       Vdsat 0.228 V), and the output devices carried 22 uA, not 50 uA.
+     - minor
+     - The stack sources hang from a weak-inversion line of their own, and
+       the control devices XM15 and XM16 work in weak inversion. At ss_cold
+       every stack device is saturated and the output stage carries 30 uA
+       (53.5 uA at tt).
+     - rise bench at ss_cold (``rise_cold``), stab bench at every corner
+   * - At ss_cold VREF was 1.24 mV low at the second FAST fall and still
+       1.17 mV low 50 us later. The amplifier's common node fell 0.27 V about
+       0.25 us after the re-enable and pulled CF down through the input
+       pair's gate capacitance, and the 4.5 kOhm generator settled that with
+       0.35 to 0.41 us.
+     - serious
+     - GEN is driven by an NMOS source follower (0.8 to 1.1 kOhm) whose gate
+       comes from a set branch of the same device at the same current
+       density, so a kick decays with 0.05 to 0.08 us at every corner.
+     - wake bench at every corner, VREF at every fall of FAST
+       (``vref_at_fast``)
+   * - READY rose while OUT was still 3 to 4 mV low at ff_hot.
+     - minor
+     - The charges that FAST and RST release into IN are small by design:
+       1.0 to 1.6 fC at FAST and 0.5 to 1.0 fC at RST. Most of what is left
+       at the top code is the offset of the current into IN across Rf, which
+       the reset clears and which returns with the decay.
+     - wake bench (``out_ready_mv``, a record)
+   * - A die that the trim procedure refused printed the decay at the nearer
+       end of the range, so a die at 9.9 us at the top code passed.
+     - serious
+     - A refused die prints ``tau_us = 0``, which fails ``decay_trimmed``,
+       with the nearer end as a note.
+     - ``tests/test_trim.py`` (refused die)
+   * - The wake deck clamped a missing crossing to 0 us, so a second enable
+       after the end of the transient read as an instant wake-up.
+     - minor
+     - A window that the transient does not show, or a crossing that is not
+       found, fails its measure, and signoff voids the run. The figure is 0
+       only where OUT stays within 5 mV through the whole window.
+     - wake and short wake benches, run with a shortened transient
+       (``--at stop_at``)
+   * - The planted unit-length slip moved the model, but no row on the model
+       failed. The model floored the RANGE1 gate at 10 Ohm, and its fixed
+       constants had no stated reason.
+     - minor
+     - A project row runs the production trim on the model at every corner
+       (``model_trim``), and the slip is listed against it. Each bypass gate
+       is measured by itself, and the model's constants carry their reasons.
+     - fault ``unit_length_slip_model``, model bench
+   * - The ladder check took defaults for missing variables, and the logic
+       runner ignored unknown lines. The nearer-end and worst-value choices
+       had no tests. The RANGE1 gates and the tail and sink bypasses were
+       single fingers of 16 and 20 um. Some reasons beside the sizes were out
+       of date. The amplifier's internal nodes and FAST, RST and PD_N had no
+       wire loads. A 1 mV supply step put 565 to 820 e- onto IN through the
+       gate drives.
+     - minor
+     - The ladder check and the logic runner fail on missing variables and
+       unknown lines, with tests. Wide devices are split. Each reason gives
+       the size it stands beside. Every internal node and the three top-level
+       lines carry a wire load. A 1 mV step now puts 120 to 144 e- onto IN
+       (``benches/supply_step.sp``, recorded in the crossings record).
+     - ``tests/test_logic.py``, ``tests/test_trim.py``, ``make crossings``,
+       supply-step bench at tt and ff_cold
+   * - The mismatch wake-up over 8 samples did not fit CI in the full deck,
+       and a short deck that took its final value from its own end passed a
+       die still 8 mV off.
+     - serious
+     - A short deck of 5.2 us at the top code takes each die's final value
+       from an operating point of the same sample in the same run. It takes
+       about 5 s a sample.
+     - short wake bench over 8 samples at ff_cold (``wake_mismatch``)
+   * - The current rows over mismatch ran at ff_hot alone, while the
+       weak-inversion mismatch of the copies is larger when cold.
+     - serious
+     - The current row over mismatch runs at ff_hot and ff_cold, and the
+       mismatch wake-up at ff_cold, where 7 of 8 dies missed before the
+       repairs.
+     - ``input_current_mismatch``, ``wake_mismatch``

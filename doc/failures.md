@@ -42,7 +42,7 @@ After the second enable of the wake bench at ss_hot VREF stayed 3.1 mV below the
 
 ## Charge left in the line when the gates open
 
-With the RANGE1 gates on thick oxide, the baseline at the top code moved by +5.6 mV at tt and by −5 to +12 mV at the other corners after RST fell. A thick-oxide PMOS in the gate balanced the NMOS charge at tt only, because the NMOS channel charge changes with the corner and the PMOS at 0.25 V carries little. Dummies of the same thick-oxide NMOS on both sides of each RANGE1 gate track the corner. With dummies of 6.75 µm beside 16 µm gates, lv gates of 2/2 µm on the RANGE0 and TRIM3 sections and 1.5/4 µm on the other TRIM sections, the baseline stays within 4 mV of its final value from 2 µs at every corner and both codes (analog blocks, schematic ladder). The sizes came from sweeps of a deck of the analog blocks with the sequencer's timing from sources, which is not kept in the project.
+With the RANGE1 gates on thick oxide, the baseline at the top code moved by +5.6 mV at tt and by −5 to +12 mV at the other corners after RST fell. A thick-oxide PMOS in the gate balanced the NMOS charge at tt only, because the NMOS channel charge changes with the corner and the PMOS at 0.25 V carries little. Dummies of the same thick-oxide NMOS on both sides of each RANGE1 gate track the corner. With dummies of 6.75 µm beside 16 µm gates, lv gates of 2/2 µm on the RANGE0 and TRIM3 sections and 1.5/4 µm on the other TRIM sections, the baseline stays within 4 mV of its final value from 2 µs at every corner and both codes (analog blocks, schematic ladder). The sizes came from sweeps of a deck of the analog blocks with the sequencer's timing from sources, which is not kept in the project. That balance held at the four first corners only (see the wake-up at ff_cold below).
 
 ## Larger bias-line capacitors broke the wake-up
 
@@ -91,3 +91,23 @@ The 10 Ω floor above hid a fit that could not resolve the gate at all, and it l
 ## Only the first parameter of an alterparam line
 
 The wake bench's second code was meant to be the top code (RANGE 3, TRIM 15), and it set the code with one `alterparam` line of six parameters. ngspice 45 applies the first name=value of such a line and drops the rest without a message, so the second code had been RANGE 3 TRIM 8. Every bench now gives each parameter its own `alterparam` call, and the leak bench, which steps through three codes, prints each code's resistance so that a code that did not take shows in the log.
+
+## Wake-up at ff_cold
+
+At ff MOS, 1.32 V and 0 C the wake bench's top code took 8.5 µs. The 16 µm RANGE1 gates released about 20 fC into the line when FAST fell, and their 6.75 µm dummies had been sized against it at the four first corners. The gates are now 2.5 µm, the smallest that keeps each under 5 % of a unit at ss_cold, with 1.25 µm dummies. The charge into IN at FAST's fall dropped to 1.0 to 1.6 fC at every corner, and the dummies' size moves the wake-up by 10 ns or less.
+
+## Gate current of the bypass gates at the bottom code
+
+The current into IN was judged at the top code, where every thin-oxide bypass NMOS is off. At the bottom code the on NMOS passed 130 to 180 pA each into the line at ff_hot, and the PMOS wells on VDD leaked through their junctions, so the macro put 1.05 nA into IN. Each NMOS is now two 0.15 µm fingers, and each PMOS well sits on its OUT-side node. The three codes now differ by 8 pA or less.
+
+## Canceller copies and replica
+
+The copy on the non-inverting input was 5/6 of the sink, to allow for the sense input's gate current on the replica node, so the two inputs were cancelled by different amounts. The sense inputs are now small thin-oxide devices whose gate current is about 1 % of the replica's, and the copies are equal. The replica finger still passes 1.6 to 2.1 times a finger of the pair, depending on where the folding nodes sit against the inputs, so the replica's 58 fingers are a choice between ff_hot and ff_cold. Over 8 samples the current into IN is +0.007 to +0.107 nA at ff_hot and −0.113 to −0.003 nA at ff_cold.
+
+## VREF low after a short power-down at ss
+
+At ss_cold the amplifier's common node fell 0.27 V about 0.25 µs after a re-enable and pulled CF down through the input pair's gate capacitance. The 4.5 kΩ generator settled that with 0.35 to 0.41 µs, so VREF was 1.24 mV low at the second fall of FAST and RF·CF then held it. An NMOS source follower now drives GEN with 0.8 to 1.1 kΩ, and the kick decays with 0.05 to 0.08 µs.
+
+## A missing window read as met
+
+A first version of the reworked wake bench printed `wake_us = -1` for a window that the transient did not show, and signoff judged −1 as met against a maximum of 2 µs. The bench now measures OUT at the window's end, so a window outside the transient fails its measure and the run is voided.
