@@ -35,6 +35,11 @@ Xref_detector REF_IN 0 detector
 CREF_LOAD REF_OUT 0 2p
 Xref_host REF_IBIAS REF_VDD 0 host_mirror
 
+* start the reference channel's operating point near its baseline
+* At ss_cold and the top code gmin and source stepping failed, and the transient operating point
+* powered the channel up with FAST low and left its VREF and OUT near VSS.
+.nodeset v(xref.gen)=0.25 v(xref.vref)=0.25 v(REF_OUT)=0.25 v(REF_IN)=0.25
+
 .save v(EN) v(OUT) v(REF_OUT) v(xdut.fast) v(READY) v(xdut.vref) v(xref.vref)
 
 .control

@@ -107,7 +107,7 @@ The thick-oxide gates of the RANGE1 sections and their charge dummies hang their
 
 ## Wake-up
 
-EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, every bypass gate of the ladder is closed, and the canceller's replica gate and sink are held, so that a power-down of any length restarts the same window. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
+EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, the NMOS half of every bypass gate of the ladder is closed, and the canceller's replica gate and sink are held, so that a power-down of any length restarts the same window. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
 
 ## Sequencer checks
 
@@ -137,7 +137,9 @@ The planted fault `tests/faults/ready_one_edge_late.patch` makes READY rise one 
 
 ## Gate-current cancellation
 
-The input devices pass about 0.95 nA of gate current at ff_hot, mostly through their source overlap. A replica of 0.6 of an input device, with its drain on its source, sits on a filtered copy of the pair's common node. A sense amplifier holds the replica's gate at the unfiltered reference through a thick-oxide NMOS sink, and two copies of the sink draw the same current out of IN and out of VREF. The leak bench measures what is left, as the offset across the feedback resistance at the top code.
+The input devices pass about 1 nA of gate current a side at ff_hot. A replica made of the pair's own 10/0.5 µm finger, 58 fingers with the drain on the source, sits on a filtered copy of the pair's common node. A sense amplifier with small thin-oxide inputs holds the replica's gate at the unfiltered reference through a thick-oxide NMOS sink, and two equal copies of the sink draw the same current out of IN and out of VREF's filter. The sink and each copy are four units of 6/4 µm, placed so that they can be drawn common-centroid.
+
+A replica finger passes 1.6 (ff_hot) to 2.1 (ss_cold) times the gate current of a finger of the pair, because both of its edges sit at the gate-source voltage while the pair's drain edge sits near the folding node. The finger count therefore sits between ff_hot and ff_cold, where the gate current is largest. The leak bench prints the net current into IN at the bottom, nominal and top codes and the current into VREF's filter, and the project row `input_current_mismatch` runs it over 8 samples at ff_hot and ff_cold.
 
 ## Using the repository
 

@@ -27,12 +27,13 @@ Fulrest is a charge-sensitive preamplifier hard macro in IHP SG13G2 for a batter
 | Load on OUT | 2 pF |
 | IBIAS | 5 µA out of the pin, from an NMOS mirror that may stay on in power-down |
 | CLK | 20 MHz while EN is high and READY is low |
+| Supply ripple | well under 1 mV in the shaper's band, because each mV of supply step puts 93 to 144 electrons onto IN through the bypass gates' drives |
 
 ## Operation
 
-Raise EN to wake the macro. The bias starts at once, and the sequencer counts CLK edges. It holds FAST high for 24 cycles and RST for 26 cycles, and raises READY after 36 cycles (1.8 µs at 20 MHz). While FAST is high the bias filters and the ladder's bypass gates are closed, so that a power-down of any length restarts the same window. Once READY is high the sequencer's clock is gated off, and you may stop CLK. Lower EN to power the macro down. The keeper then holds VREF, OUT and, through the reset switch, IN and the ladder near 0.25 V, so the next wake-up starts from a charged line.
+Raise EN to wake the macro. The bias starts at once, and the sequencer counts CLK edges. It holds FAST high for 24 cycles and RST for 26 cycles, and raises READY after 36 cycles (1.8 µs at 20 MHz). While FAST is high the bias filters are bypassed and the NMOS half of every bypass gate of the ladder is closed, so that a power-down of any length restarts the same window. Once READY is high the sequencer's clock is gated off, and you may stop CLK. Lower EN to power the macro down. The keeper then holds VREF, OUT and, through the reset switch, IN and the ladder near 0.25 V, so the next wake-up starts from a charged line.
 
-The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant depends on the sheet resistance of rhigh, so every die must be trimmed once in production. `fulrest.trim` does this with the test charge. It sets a code, drives a 1 V falling step into TEST, fits the decay of OUT from 1 to 40 µs after the step, computes the code that gives 10 µs from the ladder's expression, and corrects the code from each new measurement until a code comes round again. Each range is corrected by its own measurement, because the expression is first order in the line's capacitance and reads about 5 % low in RANGE 2 and up to 20 % low at the top code. A die needs three measurements in most cases and never more than six. If no code reaches 10 µs, the procedure refuses the die, and the trim bench then reports the decay at the nearer end of the range.
+The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant depends on the sheet resistance of rhigh, so every die must be trimmed once in production. `fulrest.trim` does this with the test charge. It sets a code, drives a 1 V falling step into TEST, fits the decay of OUT from 1 to 40 µs after the step, computes the code that gives 10 µs from the ladder's expression, and corrects the code from each new measurement until a code comes round again. Each range is corrected by its own measurement, because the expression is first order in the line's capacitance and reads about 5 % low in RANGE 2 and up to 20 % low at the top code. A die needs three measurements in most cases and never more than six. If no code reaches 10 µs, the procedure refuses the die. The trim bench then prints a decay of 0 µs, which fails decay_trimmed, and names the nearer end of the range in a note.
 
 ## Performance
 

@@ -24,19 +24,17 @@ The project row wake_mismatch runs the bench over 8 fixed-seed samples at ff_col
 
 ## Results
 
-These figures come from `make wake-mismatch JOBS=1` (87 s for 16 samples). The feedback network was extracted from its layout, and the amplifier and bias network were simulated from their schematics with the kit's mismatch models. The wake row missed at both corners, and vref_at_fast was met.
+These figures come from `make wake-mismatch JOBS=2` on 2026-12-24 (48 s for 16 samples), on the circuit with the repaired bypass gates, canceller and VREF generator. The feedback network was extracted from its layout, and the amplifier and bias network were simulated from their schematics with the kit's mismatch models. Every die wakes within 1.21 µs, and VREF is within 0.37 mV of each die's final value when FAST falls.
 
 | Sample | ff_hot wake_us | ff_hot out_ready_mv | ff_hot end_err_mv | ff_hot vref_err_mv | ff_cold wake_us | ff_cold out_ready_mv | ff_cold end_err_mv | ff_cold vref_err_mv |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1.279 | −1.53 | −0.81 | 0.00 | 5.0 (fail) | −5.90 | −7.07 | +0.28 |
-| 2 | 1.277 | +0.33 | +1.97 | −0.19 | 3.488 (fail) | −5.17 | −4.39 | +0.07 |
-| 3 | 0.632 | −4.96 | −3.04 | +0.37 | 5.0 (fail) | −10.17 | −11.23 | +0.65 |
-| 4 | 0.616 | −4.02 | −2.47 | −0.42 | 5.0 (fail) | −8.91 | −9.94 | −0.24 |
-| 5 | 1.279 | +0.25 | +2.37 | −0.09 | 1.236 | −4.52 | −3.82 | +0.01 |
-| 6 | 5.0 (fail) | −5.14 | −5.34 | −0.39 | 5.0 (fail) | −9.78 | −11.52 | −0.22 |
-| 7 | 1.296 | +0.05 | +1.47 | −0.12 | 5.0 (fail) | −4.77 | −5.82 | +0.12 |
-| 8 | 0.634 | −4.05 | −3.13 | +0.46 | 5.0 (fail) | −9.25 | −10.65 | +0.92 |
+| 1 | 0.534 | −0.75 | +1.30 | −0.15 | 1.210 | −3.14 | −3.25 | +0.25 |
+| 2 | 0.534 | +0.35 | +2.45 | −0.04 | 1.207 | −1.90 | −1.96 | +0.37 |
+| 3 | 0.538 | −0.03 | +2.25 | +0.02 | 1.206 | −2.09 | −2.32 | +0.30 |
+| 4 | 0.547 | −0.47 | +3.63 | −0.02 | 1.207 | −2.80 | −2.46 | +0.27 |
+| 5 | 0.534 | +0.14 | +3.71 | −0.09 | 1.207 | −2.03 | −2.01 | +0.19 |
+| 6 | 0.553 | −0.21 | +3.45 | −0.09 | 1.207 | −2.47 | −2.40 | +0.19 |
+| 7 | 0.545 | +0.43 | +1.72 | −0.20 | 0.459 | −1.40 | −1.63 | +0.13 |
+| 8 | 0.540 | +0.01 | +1.37 | −0.14 | 1.207 | −2.02 | −2.27 | +0.20 |
 
-One die of 8 misses at ff_hot and 7 of 8 at ff_cold, so ff_cold is the corner of the row. The failing dies are still 4 to 12 mV below their final value at 5 µs, and their error grows after RST falls. It then decays with the top code's Rf·Cf of about 16 µs, as a DC current into IN that the loop must carry through Rf would. That points at the net current into IN over mismatch, which the amplifier's canceller sets, but this record does not measure that current at ff_cold. The same deck of ff_cold sample 3, run by hand to 100 µs, came within 5 mV at 14.7 µs and ended 0.64 mV from its operating point, so the operating point is the value that the die settles to. The bias network is not the cause, because VREF is settled when FAST falls.
-
-VREF is within ±0.93 mV of each die's final value when FAST falls. What is left is the mismatch of the canceller's copy on the non-inverting input times RF, because the generator settles CF to within 0.2 mV at every corner.
+At ff_cold every die but one comes within 5 mV at 1.21 µs and stays 1.4 to 3.2 mV below its final value, which it then approaches with the top code's Rf·Cf. At ff_hot the dies come within 5 mV at 0.53 to 0.55 µs, and OUT then rises to 1.3 to 3.7 mV above the final value by the end of the run. In a rerun of sample 4 with the canceller's nodes saved, the cancelling gates rose from 5 mV to 188 mV within 1.3 µs of FAST's fall and then fell slowly (170 mV at 5 µs), while the replica gate sank 1.7 mV below GEN. The copies therefore draw more than the input gate current for several µs after the wake-up, and that excess lifts OUT. The rise stays inside 5 mV in every die here, and the full wake bench follows it to 10 µs after each enable at ff_hot without mismatch. Before the repairs, 7 of 8 dies missed at ff_cold and 1 of 8 at ff_hot, because the net current into IN over mismatch reached −0.33 nA.
