@@ -24,32 +24,34 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-`.ci/run` on a clean clone of commit b581040 on 2026-12-23 met every binding row and printed SIGNOFF PASS for both configurations, in 12 minutes on 8 cores. Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and, in the pulse, wake, pd and power benches, the sequencer synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC of 437.9 e- at ss_hot meets the limit of 450 e- but misses the stretch goal of 350 e-, which stays in `signoff/pending`.
+`.ci/run` on a clean clone of commit 4cbe1d4 on 2026-12-24 met every binding row at the five corners and printed SIGNOFF PASS for both configurations, in 14 min 50 s on 8 cores. Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes, and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC of 440.8 e- at ss_hot meets the limit of 450 e- but misses the stretch goal of 350 e-, which stays in `signoff/pending`.
 
 ## ENC by device group
 
 The enc bench prints the ENC of each device group ahead of `enc_e`, and says whether the ladder was extracted. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them.
 
-The figures below come from the enc bench of the sign-off run of commit 223a732, at ss_hot on the extracted ladder, at the code that the trim procedure chose (RANGE 0 TRIM 13).
+The figures below come from the enc bench of the sign-off run of commit 4cbe1d4, at ss_hot on the extracted ladder, at the code that the trim procedure chose (RANGE 0 TRIM 13). The column before it is the sign-off run of commit 223a732, before the repairs of the bypass gates, the canceller and the VREF generator.
 
-| Group | ss_hot (e-) |
-|---|---|
-| feedback ladder | 305.5 |
-| input pair | 252.2 |
-| tail | 43.3 |
-| folding sinks | 119.8 |
-| PMOS mirror and cascodes | 69.4 |
-| filtered bias lines | 68.9 |
-| gate-current canceller | 46.6 |
-| bypass gates, reset and IN | 57.0 |
-| VREF generator and filter | 35.8 |
-| bias mirrors | 27.4 |
-| host bias mirror (fixture) | 10.7 |
-| output stage | 17.2 |
-| the rest | 2.0 |
-| circuit, from the sources | 436.6 |
-| detector leakage shot noise | 34.0 |
-| enc_e | 437.9 |
+| Group | 223a732 (e-) | 4cbe1d4 (e-) |
+|---|---|---|
+| feedback ladder | 305.5 | 300.7 |
+| input pair | 252.2 | 244.7 |
+| tail | 43.3 | 43.8 |
+| folding sinks | 119.8 | 116.3 |
+| PMOS mirror and cascodes | 69.4 | 67.7 |
+| filtered bias lines | 68.9 | 70.0 |
+| gate-current canceller | 46.6 | 56.7 |
+| bypass gates, reset and IN | 57.0 | 80.1 |
+| VREF generator and filter | 35.8 | 46.0 |
+| bias mirrors | 27.4 | 57.1 |
+| host bias mirror (fixture) | 10.7 | 50.8 |
+| output stage | 17.2 | 16.1 |
+| the rest | 2.0 | 2.0 |
+| circuit, from the sources | 436.6 | 439.4 |
+| detector leakage shot noise | 34.0 | 34.0 |
+| enc_e | 437.9 | 440.8 |
+
+The repairs cost 2.9 e- in all. At this code the four RANGE1 gates are on, and at 2.5 µm in place of 16 µm each has about six times the on-resistance, so their channel noise gives 27 to 49 e- each and the group of the bypass gates rises by 23 e-. The VREF generator's set branch copies the IBIAS mirror, so the noise of the host's mirror and of the bias input diode (XMPIN, 51.1 e-) grows, and the set branch's own PMOS gives 28.5 e-. The canceller's 56.7 e- comes mostly from its sense inputs (25.5 and 25.2 e-), its mirror load (17.3 and 16.1 e-) and the four units of the copy on IN (16.9 e- each).
 
 ## Blocks
 
@@ -88,7 +90,7 @@ make layout
 
 ![Layout of the feedback network](doc/fulrest_fbnet_layout.png)
 
-The 79 rhigh units stand side by side as straight strips, with two dummy strips at each end tied to VSS, and Metal1 jumpers join them in ladder order. Each bypass gate sits under the start of its section, and the gates of the three trim sections follow one another under the fixed units. The reset T-switch, Cf and CINJ sit beside the IN end. The drivers are abutted kit cells in one row at the lower left. Source and drain nets run on Metal2 bars above the transistor row, and gate nets on Metal3 tracks below it. `make layout-plot` regenerates the picture.
+The 79 rhigh units stand side by side as straight strips, with two dummy strips at each end tied to VSS, and Metal1 jumpers join them in ladder order. Each bypass gate sits under the start of its section, and the gates of the three trim sections follow one another under the fixed units. The reset T-switch, Cf and CINJ sit beside the IN end. The drivers are abutted kit cells in one row at the lower left. Source and drain nets run on Metal2 bars above the transistor row, and gate nets on Metal3 tracks below it. Each bypass PMOS sits in an n-well of its own, tied to the bar of its OUT-side node, so no well junction of the line sees the supply. `make layout-plot` regenerates the picture.
 
 Check the block alone with `signoff run signoff/fulrest_fbnet.toml`, which runs the kit's DRC deck, LVS, capacitance extraction, the ladder noise row on the extracted netlist and the planted layout fault. `signoff extract signoff/fulrest_fbnet.toml fulrest_fbnet` takes a few seconds and is the quick check of LVS. `signoff/fulrest.toml` names the layout, so every bench of the whole circuit simulates the extracted feedback network, while the amplifier and the bias network are still simulated from their schematics. The schematic of the feedback network therefore carries no wire-load estimates.
 
@@ -96,18 +98,20 @@ Figures from `signoff run signoff/fulrest_fbnet.toml` in the same `.ci/run` (ver
 
 | Figure | Value |
 |---|---|
-| Size | 119.8 µm × 120.2 µm (14,396 µm²) |
+| Size | 122.2 µm × 106.7 µm (13,035 µm²) |
 | DRC, kit deck | 0 errors |
 | LVS | matched |
-| Extracted wiring capacitance | 1073 fF in all |
-| Ladder noise against the closed form at tt, extracted | 14.1 % (at most 15 %) |
+| Extracted wiring capacitance | 1042 fF in all |
+| Ladder noise against the closed form at tt, extracted | 1.67 % (at most 15 %) |
 | Planted layout fault (a dummy tie that reaches one strip too far) | caught by LVS |
 
-The thick-oxide gates of the RANGE1 sections and their charge dummies hang their gate capacitance on every eighth node of the line, so the line is less uniform than the closed form assumes. That raised the ladder's error against the closed form from 4.7 % with the earlier thin-oxide gates to 14.1 %.
+The thick-oxide gates of the RANGE1 sections and their charge dummies hang their gate capacitance on every eighth node of the line, so the line is less uniform than the closed form assumes. With 16 µm gates and 6.75 µm dummies the ladder's error against the closed form was 14.1 %. The gates are now 2.5 µm with 1.25 µm dummies, and the error is 1.67 %.
 
 ## Wake-up
 
 EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, the NMOS half of every bypass gate of the ladder is closed, and the canceller's replica gate and sink are held, so that a power-down of any length restarts the same window. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
+
+The wake bench judges the baseline against a reference channel in the same deck, which is active and out of reset from the start. It prints VREF's error at every fall of FAST and OUT's error when READY rises, and a wake-up whose crossing or window the transient does not show voids the run instead of reading as 0. Over mismatch the reference channel draws a sample of its own, so the short wake bench (`benches/wake_short.sp`) takes each die's final value from an operating point of the same sample and then runs 5.2 µs of wake-up at the top code, about 5 s a sample. The project row `wake_mismatch` runs it over 8 samples at ff_cold, and `doc/wake_mismatch.md` records both fast corners.
 
 ## Sequencer checks
 

@@ -37,43 +37,49 @@ The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant d
 
 ## Performance
 
-The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit b581040 on 2026-12-23 (verdict SIGNOFF PASS, 12 minutes on 8 cores). The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C) and ss_cold (1.08 V, 0 C), with the resistor and capacitor corners that follow the transistors.
+The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 4cbe1d4 on 2026-12-24 (verdict SIGNOFF PASS, 14 min 50 s on 8 cores). The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the resistor and capacitor corners that follow the transistors.
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
-| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.095 µs (tt, 1.32 V), 9.936 µs at least | extracted ladder |
-| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.883 µs (sample 3) | extracted ladder |
-| enc, CR-RC 1 µs, 4 pF | 450 e- | 437.9 e- (ss_hot) | `.noise` on the extracted ladder |
-| inl over a 0.7 V step | 1 % | 0.013 % (ss_cold) | extracted ladder |
-| rise, 10 to 90 % | 200 ns | 155.5 ns (ss_hot) | extracted ladder |
-| wake, EN to within 5 mV of final | 2 µs | 1.226 µs (ff_hot) | extracted ladder |
-| pd_current, CLK running | 3 µA | 1.86 µA (ff_hot) | extracted ladder |
-| active_power | 0.8 mW | 0.600 mW (tt) | extracted ladder |
-| function_typ, charge gain | 0.95 to 1.05 mV/fC | 0.996 mV/fC (tt) | extracted ladder |
-| function, charge gain | 0.85 to 1.15 mV/fC | 1.100 mV/fC (ff_hot), 0.905 mV/fC at least | extracted ladder |
-| stability, 0.5 to 4 pF | at least 50° | 67.8° (ff_hot, 4 pF) | extracted ladder |
-| startup, baseline after wake-up | 0.1 to 0.5 V | 0.240 V (ff_hot) | extracted ladder |
-| model_decay, model against transistors | 3 % | 0.529 % (ff_hot) | model and extracted ladder |
+| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.163 µs (ss_hot, 1.08 V), 9.883 µs at least | extracted ladder |
+| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.937 µs (sample 1), 9.961 µs at most | extracted ladder |
+| enc, CR-RC 1 µs, 4 pF | 450 e- | 440.8 e- (ss_hot) | `.noise` on the extracted ladder |
+| inl over a 0.7 V step | 1 % | 0.010 % (ss_cold) | extracted ladder |
+| rise, 10 to 90 % | 200 ns | 154.9 ns (ss_hot) | extracted ladder |
+| wake, EN to within 5 mV of final | 2 µs | 1.158 µs (ff_cold) | extracted ladder |
+| pd_current, CLK running | 3 µA | 2.22 µA (ff_hot) | extracted ladder |
+| active_power | 0.8 mW | 0.594 mW (tt) | extracted ladder |
+| function_typ, charge gain | 0.95 to 1.05 mV/fC | 0.997 mV/fC (tt) | extracted ladder |
+| function, charge gain | 0.85 to 1.15 mV/fC | 1.104 mV/fC (ff_cold), 0.907 mV/fC at least | extracted ladder |
+| stability, 0.5 to 4 pF | at least 50° | 70.4° (ff_hot, 4 pF) | extracted ladder |
+| startup, baseline after wake-up | 0.1 to 0.5 V | 0.245 V (ff_cold), 0.263 V at most | extracted ladder |
+| model_decay, model against transistors | 3 % | 0.049 % (ff_cold) | model and extracted ladder |
 | logic_checks | at least 20 | 39 | RTL in Icarus |
 | logic_failures | 0 | 0 | RTL in Icarus |
 | logic_reset_unknown | 0 | 0 | RTL in Icarus |
 | flow_setup_slack, 5 % derate | at least 0 ns | 38.62 ns | stock flow, slow and fast Liberty |
 | flow_hold_slack, 5 % derate | at least 0 ns | 0.107 ns | stock flow, slow and fast Liberty |
 | flow_route_violations | 0 | 0 | stock flow |
-| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.51 % (ss_cold) | extracted ladder |
-| input_current into IN, top code | ±0.15 nA | −0.063 nA (tt) | extracted ladder |
-| vref_at_fast, VREF error when FAST falls | ±1 mV | −0.692 mV (ss_hot) | extracted ladder |
-| ladder_noise, against the closed form (stretch) | 15 % | 14.1 % (tt) | extracted ladder |
-| enc_stretch (stretch) | 350 e- | 437.9 e- (ss_hot), missed | `.noise` on the extracted ladder |
+| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.52 % (ss_cold) | extracted ladder |
+| input_current into IN, bottom, nominal and top codes | ±0.15 nA | +0.055 nA (ff_hot), −0.050 nA at least | extracted ladder |
+| input_current_mismatch, 8 samples at ff_hot and ff_cold, three codes | ±0.15 nA | −0.113 nA (ff_cold, sample 1), +0.107 nA at most | extracted ladder |
+| rise_cold, 10 to 90 % | 200 ns | 142.1 ns (ss_cold) | extracted ladder |
+| vref_at_fast, VREF error at every fall of FAST | ±1 mV | +0.222 mV (ff_cold) | extracted ladder |
+| wake_mismatch, 8 samples at ff_cold, top code | 2 µs | 1.210 µs (sample 1) | extracted ladder |
+| model_trim, production trim on the model | 9.7 to 10.3 µs | 9.854 µs (ss_hot), 10.072 µs at most | model |
+| ladder_noise, against the closed form (stretch) | 15 % | 1.67 % (tt) | extracted ladder |
+| enc_stretch (stretch) | 350 e- | 440.8 e- (ss_hot), missed | `.noise` on the extracted ladder |
 
-The rows decay_large_pulse, input_current and vref_at_fast are the project's own. The untrimmed decay constant spans 6.54 to 13.74 µs over the corners at 27 C, and the trimmed one drifts by −14.5 % to +6.4 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
+The rows from decay_large_pulse to model_trim are the project's own. The untrimmed decay constant spans 6.58 to 13.82 µs over the corners at 27 C, and the trimmed one drifts by −13.9 % to +7.2 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
+
+When READY rises, OUT is still 0.3 to 4.4 mV from its final value in the same run (wake bench of the same run, largest at the top code at ss_cold). Most of that is the offset of the detector's leakage and the macro's own current across Rf, which the reset clears and which returns with the decay constant. The charges that FAST and RST release into IN are 1.0 to 1.6 fC and 0.5 to 1.0 fC.
 
 ### Rows not met
 
 | Row | Best figure | Reason |
 |---|---|---|
-| enc_stretch, 350 e- | 437.9 e- at ss_hot | The ladder alone gives 305.5 e- and the input pair 252.2 e-, so the goal needs less series noise than the input pair gives within the power limit |
-| ENC budget of about 425 e- (the architecture's, not a row) | 437.9 e- at ss_hot | The folding sinks give 119.8 e-, the mirror 69.4 e- and the filtered bias lines 68.9 e-. Twice the bias-line capacitance halved those lines' noise but broke the wake-up at ss_cold |
+| enc_stretch, 350 e- | 440.8 e- at ss_hot | The ladder alone gives 300.7 e- and the input pair 244.7 e-, so the goal needs less series noise than the input pair gives within the power limit |
+| ENC budget of about 425 e- (the architecture's, not a row) | 440.8 e- at ss_hot | The folding sinks give 116.3 e-, the bypass gates and IN 80.1 e-, the filtered bias lines 70.0 e- and the mirror 67.7 e-. Twice the bias-line capacitance halved those lines' noise but broke the wake-up at ss_cold |
 
 ## Curves
 
@@ -117,7 +123,7 @@ The amplitude of a second pulse against that of a lone pulse, read 0.3 µs after
 
 ![Layout of the feedback network](fulrest_fbnet_layout.png)
 
-The feedback network, 119.8 µm × 120.2 µm, drawn by `layout/fulrest_fbnet.py` from the kit's PCells. The 79 rhigh units stand side by side with two dummy strips at each end, the bypass gates sit under the start of their sections, and Cf, CINJ and the reset switch sit beside the IN end. The amplifier, the bias network and the sequencer are not drawn yet.
+The feedback network, 122.2 µm × 106.7 µm, drawn by `layout/fulrest_fbnet.py` from the kit's PCells. The 79 rhigh units stand side by side with two dummy strips at each end, the bypass gates sit under the start of their sections, and Cf, CINJ and the reset switch sit beside the IN end. The amplifier, the bias network and the sequencer are not drawn yet.
 
 ## Behavioural model
 
