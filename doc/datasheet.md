@@ -83,6 +83,8 @@ When READY rises, OUT is still 0.3 to 4.4 mV from its final value in the same ru
 
 ## Curves
 
+The curves below come from runs on the sources of commit 4cbe1d4 on 2026-12-24, the commit of the sign-off run above.
+
 ### Charge response
 
 ![Charge response at tt](response_tt.png)
@@ -93,13 +95,13 @@ OUT after a 1 V falling step into TEST (20 fC) at tt and the nominal code, with 
 
 ![Ladder noise and ENC breakdown at ss_hot](noise_ss_hot.png)
 
-On the left, the current noise of the extracted ladder at IN against the closed form of a uniform RC line, from `signoff sim signoff/fulrest.toml ladder --corner ss_hot` (13.5 % worst error from 1 kHz to 1 MHz). The ladder is white below 1/(πRC) and rises above it. The ladder is less uniform than the closed form assumes, because the thick-oxide RANGE1 gates hang their capacitance on every eighth node. On the right, the ENC of each device group at ss_hot at the trimmed code (RANGE 0 TRIM 13), from `make model-noise` (`signoff sim records/model.toml noise --corner ss_hot`), which runs the enc bench's computation on the extracted ladder and adds 34.0 e- of shot noise from the detector's leakage.
+On the left, the current noise of the extracted ladder at IN against the closed form of a uniform RC line, from `signoff sim signoff/fulrest.toml ladder --corner ss_hot` (1.62 % worst error from 1 kHz to 1 MHz). The ladder is white below 1/(πRC) and rises above it. On the right, the ENC of each device group at ss_hot at the trimmed code (RANGE 0 TRIM 13), from `make model-noise` (`signoff sim records/model.toml noise --corner ss_hot`), which runs the enc bench's computation on the extracted ladder and adds 34.0 e- of shot noise from the detector's leakage.
 
 ### Wake-up
 
 ![Wake-up from EN at ff_hot](wake_ff_hot.png)
 
-EN rises at 0.5 µs after a long power-down, and again at 12.25 µs after 50 ns of power-down at the peak of a 0.7 V pulse. ff_hot is the worst corner for the wake-up. From `signoff sim signoff/fulrest.toml wake --corner ff_hot`, extracted ladder, sequencer on the kit's standard cells. The wake-up takes 0.532 µs from a long power-down and 1.226 µs after the short one.
+EN rises at 0.5 µs after a long power-down, and again at 12.25 µs after 50 ns of power-down at the peak of a 0.7 V pulse, here at ff_hot and the nominal code. From `signoff sim signoff/fulrest.toml wake --corner ff_hot`, extracted ladder, sequencer on the kit's standard cells. The wake-up takes 0.540 µs from a long power-down and 0.814 µs after the short one. The slowest wake-up of the sign-off run is 1.158 µs, at ff_cold and the top code.
 
 ### Decay constant against the code
 
@@ -139,4 +141,4 @@ The feedback network, 122.2 µm × 106.7 µm, drawn by `layout/fulrest_fbnet.py`
 
 The model bench (`python3 -m fulrest.bench model`) takes every parameter from the block benches at the same corner and compares the model's decay constant with the transistors' at the nominal code. The ladder's resistances come from the extracted network's admittance at 1 Hz at eight codes, and its capacitances from a fit of that admittance from 1 to 100 kHz. The amplifier's gain, bandwidth, offset and input noise come from the channel at the nominal code with its loop opened at AC between IN and INM, and its output range from the open loop. The parameters at tt are listed in [model_records.md](model_records.md).
 
-The model's ENC at ss_hot is 444.9 e- against 437.9 e- from `.noise` on the transistors and the extracted ladder at the same code, from one run of `make model-noise`. The model's input noise is fitted at 100 kHz and 1 MHz, so it leaves out the bias filters' noise below 10 kHz.
+The model's ENC at ss_hot is 434.8 e- against 440.8 e- from `.noise` on the transistors and the extracted ladder at the same code, from one run of `make model-noise` on commit 4cbe1d4. The model's input noise is fitted at 100 kHz and 1 MHz, so it leaves out the bias filters' noise below 10 kHz.
