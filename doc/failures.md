@@ -60,6 +60,8 @@ On the extracted feedback network the wake bench did not finish in 30 minutes at
 
 At ss_cold and the top code the wake deck's operating point failed gmin and source stepping, and the transient operating point put the reference channel's VREF 184 mV low. A shunt of 1e14 Ω from every node, already used in the command benches, is now a sign-off option for every run, and the operating point converges.
 
+With the follower-driven VREF generator the same failure came back at ss_cold and the top code: the transient operating point left the reference channel's VREF 187 mV low and its OUT near VSS, so the wake bench missed by 49.7 µs against a wrong final value. The transient operating point powers the reference channel up with FAST low, which the sequencer never does. The wake bench now gives the reference channel's GEN, VREF, IN and OUT a node set of 0.25 V, and the operating point converges at every corner.
+
 ## ENC above its budget
 
 The enc bench gives 437.9 e- at ss_hot on the extracted ladder against the budget of about 425 e- (limit 450). The ladder gives 305.5 e-, the input pair 252.2 e-, the folding sinks 119.8 e-, the mirror 69.4 e- and the filtered bias lines 68.9 e-. The sinks already leave only 20 to 30 mV of headroom at ss_hot, so they can't be degenerated without moving the mirror and cascodes. The bias-line filter noise can be halved with twice the capacitance, but the wake-up then needs a new kick (see above).
