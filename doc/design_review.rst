@@ -229,11 +229,17 @@ every row judged at every corner also runs there.
        a unit at ss_cold (12.4 kOhm against 13.3 kOhm), with dummies of half
        their width. The charge into IN when FAST falls is 1.0 to 1.6 fC at
        every corner, against 12.5 to 19.8 fC before, so the released charge
-       holds its own share of the budget without a balance. With the dummies
-       at 1.0 and 1.5 um the top code's wake-up at ss_cold and ff_cold moved
-       by 10 ns or less.
+       holds its own share of the budget. With the dummies moved by 20 %
+       (1.0 and 1.5 um) the top code's OUT at READY moves by 0.35 mV at
+       ss_cold and 0.9 mV at ff_cold. At 1.5 um the first wake-up at ss_cold
+       takes 2.54 us, because OUT already starts about 3 mV low there from
+       the detector's leakage across the top code's 28 MOhm, so the dummies'
+       size still carries the last 0.6 mV of margin (open, see
+       ``signoff/pending``).
      - wake bench at every corner, both codes, both enables (``wake``);
-       short wake bench over 8 samples at ff_cold (``wake_mismatch``)
+       short wake bench over 8 samples at ff_cold (``wake_mismatch``); wake
+       bench at ss_cold and ff_cold with the dummies at 1.0 and 1.5 um, on
+       copies of commit 4cbe1d4
    * - The canceller's sink and copies were 0.6/4 um thick-oxide NMOS in weak
        inversion. Over 8 samples at ff_hot the current into IN spanned -0.197
        to +0.196 nA, and a die at -0.24 nA woke in 4.5 us.

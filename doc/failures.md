@@ -96,7 +96,20 @@ The wake bench's second code was meant to be the top code (RANGE 3, TRIM 15), an
 
 ## Wake-up at ff_cold
 
-At ff MOS, 1.32 V and 0 C the wake bench's top code took 8.5 µs. The 16 µm RANGE1 gates released about 20 fC into the line when FAST fell, and their 6.75 µm dummies had been sized against it at the four first corners. The gates are now 2.5 µm, the smallest that keeps each under 5 % of a unit at ss_cold, with 1.25 µm dummies. The charge into IN at FAST's fall dropped to 1.0 to 1.6 fC at every corner, and the dummies' size moves the wake-up by 10 ns or less.
+At ff MOS, 1.32 V and 0 C the wake bench's top code took 8.5 µs. The 16 µm RANGE1 gates released about 20 fC into the line when FAST fell, and their 6.75 µm dummies had been sized against it at the four first corners. The gates are now 2.5 µm, the smallest that keeps each under 5 % of a unit at ss_cold, with 1.25 µm dummies. The charge into IN at FAST's fall dropped to 1.0 to 1.6 fC at every corner, and the top code wakes within 1.16 µs at ff_cold.
+
+## Dummy size at ss_cold
+
+The wake bench was run at ss_cold and ff_cold with the RANGE1 dummies at 1.0 and 1.5 µm in place of 1.25 µm, on copies of commit 4cbe1d4. OUT's error when READY rises at the top code, first enable, moved as follows.
+
+| Dummies | ss_cold | ff_cold |
+|---|---|---|
+| 1.0 µm | −4.09 mV, wake 0.967 µs | −1.68 mV, wake 1.156 µs |
+| 1.25 µm | −4.44 mV, wake 0.967 µs | −2.57 mV, wake 1.158 µs |
+| 1.5 µm | −4.79 mV, wake 2.537 µs | −3.45 mV, wake 1.158 µs |
+
+At 1.5 µm the first wake-up at ss_cold misses 2 µs. About 3 mV of the error at ss_cold is not switch charge: in reset OUT sits at VREF, while its final value lies above it by the detector's 100 pA across the top code's 27.9 MΩ, and that offset returns only with the 28 µs decay. The switch charges then have about 2 mV of the 5 mV window, and the dummies' size moves their sum by 1.4 mV a µm at ss_cold. Smaller dummies help at the cold corners, but at ff_hot OUT already rises 1.3 to 3.7 mV over the first 5 µs from the canceller's overshoot, so they would move that corner towards its own edge. The figure stays open in `signoff/pending`.
+
 
 ## Gate current of the bypass gates at the bottom code
 
