@@ -32,17 +32,26 @@ def measure_decay(setting, code, temp=None, charge=None):
     return fit_decay(time, value, STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
 
 
+def progress(line):
+    print(line, flush=True)
+
+
+def trim_measurement(setting):
+    """Print the trim's conditions and return its decay measurement at the trim temperature."""
+    progress(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C")
+    return lambda code: measure_decay(setting, code, TRIM_TEMP)
+
+
 def trimmed(setting):
-    print(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C", flush=True)
-    return trim(lambda code: measure_decay(setting, code, TRIM_TEMP), report=lambda line: print(line, flush=True))
+    return trim(trim_measurement(setting), report=progress)
 
 
 def report_trim(measure):
     """Run the production trim with a decay measurement and print its figures; a refused die prints a failing one."""
     try:
-        result = trim(measure, report=lambda line: print(line, flush=True))
+        result = trim(measure, report=progress)
     except TrimError as error:
-        print(f"trim: {error}", flush=True)
+        progress(f"trim: {error}")
         ends = {code: measure(code) for code in (BOTTOM, TOP)}
         print(f"tau_untrimmed_us = {measure(NOMINAL) * 1e6:.4f}")
         for line in refused_report(ends):
@@ -54,15 +63,14 @@ def report_trim(measure):
 
 
 def run_trim(setting):
-    print(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C", flush=True)
-    report_trim(lambda code: measure_decay(setting, code, TRIM_TEMP))
+    report_trim(trim_measurement(setting))
 
 
 def run_model_trim(setting):
-    print(f"model_trim: the production trim on the channel model, parameters from the block benches at {setting.corner}, "
-          f"{setting.vdd:g} V, {setting.temp:g} C", flush=True)
+    progress(f"model_trim: the production trim on the channel model, parameters from the block benches at {setting.corner}, "
+             f"{setting.vdd:g} V, {setting.temp:g} C")
     parameters = model.measure_parameters(setting)
-    parameters.report(lambda line: print(line, flush=True))
+    parameters.report(progress)
     report_trim(lambda code: model.model_decay(setting.folder, parameters, code, name=f"model_r{code.range}_t{code.trim}",
                                                header=setting.header))
 
@@ -85,7 +93,7 @@ def run_enc(setting):
     result = trimmed(setting)
     code = result.code
     ladder = simulate.cell_view(setting.netlist, "fulrest_fbnet")
-    print(f"enc: computed from .noise of the channel on the {ladder} ladder, at {code}, {setting.temp:g} C", flush=True)
+    progress(f"enc: computed from .noise of the channel on the {ladder} ladder, at {code}, {setting.temp:g} C")
     lines = simulate.channel(setting, code, sense=True)
 
     # The summary of one point keeps every noise source's own spectrum. The plot is written as ASCII
@@ -122,9 +130,9 @@ def run_enc(setting):
 
 
 def run_model(setting):
-    print(f"model: parameters from the block benches at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C", flush=True)
+    progress(f"model: parameters from the block benches at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C")
     parameters = model.measure_parameters(setting)
-    parameters.report(lambda line: print(line, flush=True))
+    parameters.report(progress)
     modelled = model.model_decay(setting.folder, parameters, NOMINAL, header=setting.header)
     measured = measure_decay(setting, NOMINAL)
     print(f"model: {NOMINAL}: {modelled * 1e6:.4f} us from the model, {measured * 1e6:.4f} us from the transistors")
