@@ -223,7 +223,7 @@ XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
 XMOFFCAN cancel FAST VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Estimate wire loads
-XCWINM INM VSS cparasitic c=20f
+XCWINM INM VSS cparasitic c=150f
 XCWINP INP VSS cparasitic c=20f
 XCWCOMMON common VSS cparasitic c=30f
 XCWFOLDL fold_left VSS cparasitic c=20f
