@@ -74,36 +74,37 @@ XM5 fold_left sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
 XM6 fold_right sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
 
 * NMOS cascodes
-* 25 uA in weak inversion, 1u long for output resistance
-XM7 mirror cascode_n fold_left VSS sg13_lv_nmos w=20u l=1u ng=2
-* matches the left cascode
-XM8 gate_n cascode_n fold_right VSS sg13_lv_nmos w=20u l=1u ng=2
+* 26.7 uA in weak inversion (gm/Id 20 to 26), vdsat 107 mV at ss_cold and 139 mV at ff_hot; 80 um2 keeps their flicker noise at a third of the mirror's
+XM7 mirror cascode_n fold_left VSS sg13_lv_nmos w=80u l=1u ng=8
+* matches the left cascode; 95 mV of margin at ss_cold, -12 mV at ff_hot (1.08 and 1.32 V)
+XM8 gate_n cascode_n fold_right VSS sg13_lv_nmos w=80u l=1u ng=8
 
 * PMOS mirror with cascodes
 * 4 kOhm drops 0.1 V and sets most of the mirror noise
 XRT1 VDD top_left VSS rppd w=1u l=17u
 * matches the left resistor
 XRT2 VDD top_right VSS rppd w=1u l=17u
-* degenerated, and 1u long for its flicker noise at the same W/L
+* degenerated, and 1u long for its flicker noise at the same W/L; vdsat 125 mV at ss_cold and 155 mV at ff_hot
 XM9 casp_left mirror top_left VDD sg13_lv_pmos w=80u l=1u ng=8
-* matches the diode side
+* matches the diode side; 14 mV of margin at ss_hot, -2 mV at ff_hot 1.08 V
 XM10 casp_right mirror top_right VDD sg13_lv_pmos w=80u l=1u ng=8
-* 25 uA in weak inversion
-XM11 mirror cascode_p casp_left VDD sg13_lv_pmos w=40u l=0.5u ng=4
-* matches the left cascode
-XM12 gate_p cascode_p casp_right VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* weak inversion (gm/Id 21 to 27), vdsat 103 mV at ss_cold and 134 mV at ff_hot
+XM11 mirror cascode_p casp_left VDD sg13_lv_pmos w=200u l=0.5u ng=20
+* matches the left cascode; -2 mV of margin at ff_hot, -5 mV at ff_hot 1.08 V
+XM12 gate_p cascode_p casp_right VDD sg13_lv_pmos w=200u l=0.5u ng=20
 
 * Class-AB control
-* half the branch current, twice the PMOS stack diode; weak inversion, so it saturates on the 0.1 V that the output gates leave at 1.08 V and 0 C
-XM15 gate_n classab_p gate_p VDD sg13_lv_pmos w=80u l=0.5u ng=8
-* half the branch current, twice the NMOS stack diode, weak inversion like XM15
+* The bulk of XM15 and of its replica XMABP2 is tied to the source, in a well of its own, so the body effect does not add to the PMOS stack, which has about 0.15 V left at ss_cold.
+* half the branch current, twice the PMOS stack diode, weak inversion; 33 mV of margin at ss_cold
+XM15 gate_n classab_p gate_p gate_p sg13_lv_pmos w=80u l=0.5u ng=8
+* half the branch current, twice the NMOS stack diode, weak inversion like XM15; 31 mV of margin at ss_cold
 XM16 gate_p classab_n gate_n VSS sg13_lv_nmos w=20u l=0.5u ng=2
 
 * Output stage
-* ten units of the stack diode, about 50 uA quiescent at tt and 30 uA at ss_cold; wide so that the output gates leave XM15 and XM16 about 0.1 V at ss_cold
-XMPO OUT gate_p VDD VDD sg13_lv_pmos w=100u l=0.5u ng=20
-* ten units of the stack diode, 0.13u long for the higher threshold that the cascode above the folding node needs at ff 85 C
-XMNO OUT gate_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* 3.5u fingers, 1u long: the gate sits 0.39 V below VDD at ff_hot 1.08 V for the mirror and its cascode, and the output gates leave XM15 and XM16 0.14 V at ss_cold
+XMPO OUT gate_p VDD VDD sg13_lv_pmos w=70u l=1u ng=20
+* 1u fingers so that the stack replica is one of them; vdsat 236 mV at ff_hot, 18 mV of margin with OUT at 0.254 V
+XMNO OUT gate_n VSS VSS sg13_lv_nmos w=11u l=1u ng=11
 
 * Compensation
 * 6 pF on each output gate, 12 pF in all for about 30 MHz at ss 85 C
@@ -117,44 +118,55 @@ XRZN OUT comp_n VSS rppd w=1u l=15u
 
 * Class-AB bias stacks
 * The NMOS stack leaves its source about 0.15 V at 1.08 V and 0 C, less than the 0.23 V that a source on the tail line needs, so it hangs from a weak-inversion PMOS line of its own (low_bias).
+* Every replica is built from the fingers of the device that it copies, so the output carries ten to eleven times the stack current, 49.4 uA at tt, 32.8 uA at ss_cold and 69.6 uA at ff_hot.
 * half a unit of the BIASN diode for 5 uA
 XMLOWS low_bias sink_gate VSS VSS sg13_lv_nmos w=2.5u l=4u
 * weak inversion, so its copies saturate at about 0.12 V
 XMLOWD low_bias low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 * copy of the diode for 5 uA
 XMABNS classab_n low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-* replica of XM16 at 5 uA
+* one finger of XM16
 XMABN2 classab_n classab_n abn_mid VSS sg13_lv_nmos w=10u l=0.5u
-* replica of XMNO at 5 uA
-XMABN1 abn_mid abn_mid VSS VSS sg13_lv_nmos w=1u l=0.13u
-* replica of XMPO at 5 uA
-XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-* replica of XM15 at 5 uA
-XMABP2 classab_p classab_p abp_mid VDD sg13_lv_pmos w=40u l=0.5u ng=4
-* weak inversion, because the stack leaves about 0.13 V here at 1.08 V and 0 C
-XMABPS classab_p stack_bias VSS VSS sg13_lv_nmos w=10u l=1u
+* one finger of XMNO
+XMABN1 abn_mid abn_mid VSS VSS sg13_lv_nmos w=1u l=1u
+* two fingers of XMPO
+XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=7u l=1u ng=2
+* four fingers of XM15, bulk on the source like XM15
+XMABP2 classab_p classab_p abp_mid abp_mid sg13_lv_pmos w=40u l=0.5u ng=4
+* weak inversion and 4u long, so it holds its current from 0.15 V (ss_cold, 20 mV of margin) to 0.64 V (ff_hot) of drain voltage
+XMABPS classab_p stack_bias VSS VSS sg13_lv_nmos w=10u l=4u
 * half a unit of the BIASP diode for 5 uA
 XMSTS stack_bias tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
-* diode for the PMOS stack sink
-XMSTACK stack_bias stack_bias VSS VSS sg13_lv_nmos w=10u l=1u
+* diode for the PMOS stack sink, the same device
+XMSTACK stack_bias stack_bias VSS VSS sg13_lv_nmos w=10u l=4u
 
-* Cascode bias
+* NMOS cascode bias
 * half a unit of the BIASP diode for 5 uA
 XMCNS cascode_diode tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
-* strong inversion, so the folding node sits one sink saturation voltage above VSS
-XMCN cascode_diode cascode_diode VSS VSS sg13_lv_nmos w=1u l=4u
-* 2 MOhm into 4 pF, so the source's noise stays off the cascode gates
-XRFCN cascode_diode cascode_n VSS rhigh w=0.5u l=618u
+* one finger of XM8 at about its current density, so the folding nodes sit one XRCN drop above VSS
+XMCN cascode_diode cascode_diode cn_foot VSS sg13_lv_nmos w=10u l=1u
+* folding nodes at 0.245 V (ss_cold), 0.254 V (tt) and 0.268 V (ff_hot), rising with the sheet resistance at the slow corners where the sinks need more
+XRCN cn_foot VSS VSS rppd w=0.5u l=89u
+* 4 MOhm into 4 pF, about 16 us; the cascode gates pass 0.02 nA at ff_hot, 0.1 mV across it
+XRFCN cascode_diode cascode_n VSS rhigh w=0.5u l=1236u
 * bypass while settling, short so the 5 uA diode charges the line within the window
 XMBYCN cascode_diode FAST cascode_n VSS sg13_lv_nmos w=10u l=0.13u
 * filter capacitor
 XCFCN cascode_n VSS cap_cmim w=51.6u l=51.6u
+
+* PMOS cascode bias
+* The divider puts the cascode sources about halfway between VDD and a replica of gate_p, less the mirror resistors' drop, so XM10 and XM12 share what the output gate leaves at every corner.
 * half a unit of the BIASN diode for 5 uA
 XMCPS cascode_p sink_gate VSS VSS sg13_lv_nmos w=2.5u l=4u
-* 20 kOhm, five times the mirror resistor at a fifth of its current
-XRCP VDD cascp_foot VSS rppd w=0.5u l=48u
-* low density, to hold the mirror drains about 0.12 V below the resistors
-XMCP cascode_p cascode_p cascp_foot VDD sg13_lv_pmos w=1.4u l=1u
+* two fingers of XMPO, 6.5 uA at tt against 5 uA a pair in XMPO
+XMCPO cascp_gate cascp_gate VDD VDD sg13_lv_pmos w=7u l=1u ng=2
+* sinks the replica and the divider, 13.8 uA at tt
+XMCPG cascp_gate sink_gate VSS VSS sg13_lv_nmos w=6u l=4u
+* equal halves
+XRCPA VDD cascp_mid VSS rppd w=0.5u l=49u
+XRCPB cascp_mid cascp_gate VSS rppd w=0.5u l=49u
+* four fingers of XM12 at its current density (1.2 uA a finger at tt)
+XMCP cascode_p cascode_p cascp_mid VDD sg13_lv_pmos w=40u l=0.5u ng=4
 
 * Power-down clamps
 * pull the PMOS gate lines to VDD
@@ -165,11 +177,10 @@ XMOFFGP gate_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFCP cascode_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFLOW low_bias PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFABP classab_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
-* pull the NMOS gate lines to VSS
+* pull the NMOS gate lines to VSS; cascode_n has none, because FAST keeps its bypass on in power-down and a clamp's leakage would move the filtered line
 XMOFFBN BIASN pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFSINK sink_gate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFGN gate_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
-XMOFFCN cascode_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFCD cascode_diode pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
@@ -250,7 +261,9 @@ XCWKICKSINK kick_sink VSS cparasitic c=5f
 XCWCASN cascode_n VSS cparasitic c=10f
 XCWCASDIODE cascode_diode VSS cparasitic c=5f
 XCWCASP cascode_p VSS cparasitic c=10f
-XCWCASPFOOT cascp_foot VSS cparasitic c=2f
+XCWCASPMID cascp_mid VSS cparasitic c=2f
+XCWCASPGATE cascp_gate VSS cparasitic c=2f
+XCWCNFOOT cn_foot VSS cparasitic c=2f
 XCWTOPL top_left VSS cparasitic c=10f
 XCWTOPR top_right VSS cparasitic c=10f
 XCWCASPL casp_left VSS cparasitic c=10f

@@ -167,6 +167,10 @@ def test_unmatched_devices_go_to_the_last_group():
     ("n.xchannel.xota.xmlows.nsg13_lv_nmos", "output stage"),
     ("n.xchannel.xota.xmsink3.nsg13_hv_nmos", "gate-current canceller"),
     ("n.xchannel.xota.xmcref1.nsg13_hv_nmos", "gate-current canceller"),
+    ("n.xchannel.xota.xrcn.nr1", "filtered bias lines"),
+    ("n.xchannel.xota.xrcpb.nr1", "filtered bias lines"),
+    ("n.xchannel.xota.xmcpo.nsg13_lv_pmos", "filtered bias lines"),
+    ("n.xchannel.xota.xmcpg.nsg13_lv_nmos", "filtered bias lines"),
     ("rsupply", REST),
 ])
 def test_netlist_devices_fall_in_their_groups(device, group):
