@@ -33,17 +33,31 @@ XMSWP pgate pd IBIAS VDD sg13_lv_pmos w=2u l=0.5u
 * pulls the PMOS gate line to VDD in power-down
 XMPUP pgate en VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 
+* Filter the mirror gate line
+* The host's mirror and the input diode would reach the amplifier's bias lines in the shaper's band, so their copies hang on a filtered line.
+* The generator stays on the input diode, because a shift of the filtered line would move GEN by about three times as much.
+* 2 MOhm, so the copies' gate current (0.22 nA at ff_hot) moves the filtered line by 0.44 mV (0.36 mV at ff_cold); corner near 15 kHz
+XRPG pgate pgate_filter VSS rhigh w=0.5u l=617u
+* bypass while FAST is high, a gate because the line sits 0.45 V (ss_cold) to 0.8 V (ff_hot) above VSS
+XMBYPGN pgate fast_on pgate_filter VSS sg13_lv_nmos w=2u l=0.13u
+XMBYPGP pgate fast_n pgate_filter VDD sg13_lv_pmos w=2u l=0.13u
+* 2 pF to VDD, with about 0.5 pF of gates
+XCPG pgate_filter VDD cap_cmim w=36.5u l=36.5u
+* The falling power-down line pulls the filtered line down by about 0.54 VDD at wake, because the 5 uA input alone would take 0.5 us to slew it.
+* The line needs 0.53 (ff_hot) to 0.63 V (ss_cold), and the diode settles the rest within 0.1 mV before FAST falls.
+XCKPG pgate_filter pd cap_cmim w=44u l=44u
+
 * Mirror the bias outputs
-* four units for 10 uA
-XMPBN BIASN pgate VDD VDD sg13_lv_pmos w=5.6u l=1.4u ng=4
-* two units for 5 uA into the NMOS diode
-XMPFD ngate pgate VDD VDD sg13_lv_pmos w=2.8u l=1.4u ng=2
-* 5 uA in strong inversion, so the diode sits near the BIASP voltage and the 2:1 copy has no Vds error
-XMNIN ngate ngate VSS VSS sg13_lv_nmos w=1u l=4u ng=2
-* four units for the 10 uA sink
-XMNBP biasp_sw ngate VSS VSS sg13_lv_nmos w=2u l=4u ng=4
-* series switch, stacked on the sink to cut its leakage at ff 85 C, about 30 mV drop
-XMBPSW BIASP en biasp_sw VSS sg13_lv_nmos w=2u l=0.5u
+* 16 units for 40 uA, so the line diode settles 84 pF within the window
+XMPBN BIASN pgate_filter VDD VDD sg13_lv_pmos w=22.4u l=1.4u ng=16
+* 16 units for 40 uA into the NMOS diode, so that its noise is a third of a 5 uA copy's against the BIASP current
+XMPFD ngate pgate_filter VDD VDD sg13_lv_pmos w=22.4u l=1.4u ng=16
+* 40 uA in strong inversion, so the diode sits near the BIASP voltage and the 1:1 copy has no Vds error
+XMNIN ngate ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=16
+* 16 units for the 40 uA sink, like the BIASN source
+XMNBP biasp_sw ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=16
+* series switch, stacked on the sink to cut its leakage at ff 85 C, four times the old width for the same 30 mV drop
+XMBPSW BIASP en biasp_sw VSS sg13_lv_nmos w=8u l=0.5u ng=2
 * pulls the NMOS gate line to VSS in power-down
 XMNDN ngate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
@@ -93,7 +107,7 @@ XRKB3 keep13 VSS VSS rhigh w=0.5u l=60u
 XMOUT OUT pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * Filter the reference
-* 20 units of 266 kOhm for RF of 5.3 MOhm and seven 8 pF plates for CF of 56 pF, RF*CF^2 = 1.67e-14 Ohm*F^2 at tt
+* 34 units of 266 kOhm for RF of 9 MOhm and 12 plates of 8 pF for CF of 96 pF, RF*CF^2 = 8.3e-14 Ohm*F^2 at tt
 XRF1 GEN filter1 VSS rhigh w=0.5u l=82u
 XRF2 filter1 filter2 VSS rhigh w=0.5u l=82u
 XRF3 filter2 filter3 VSS rhigh w=0.5u l=82u
@@ -113,7 +127,21 @@ XRF16 filter15 filter16 VSS rhigh w=0.5u l=82u
 XRF17 filter16 filter17 VSS rhigh w=0.5u l=82u
 XRF18 filter17 filter18 VSS rhigh w=0.5u l=82u
 XRF19 filter18 filter19 VSS rhigh w=0.5u l=82u
-XRF20 filter19 VREF VSS rhigh w=0.5u l=82u
+XRF20 filter19 filter20 VSS rhigh w=0.5u l=82u
+XRF21 filter20 filter21 VSS rhigh w=0.5u l=82u
+XRF22 filter21 filter22 VSS rhigh w=0.5u l=82u
+XRF23 filter22 filter23 VSS rhigh w=0.5u l=82u
+XRF24 filter23 filter24 VSS rhigh w=0.5u l=82u
+XRF25 filter24 filter25 VSS rhigh w=0.5u l=82u
+XRF26 filter25 filter26 VSS rhigh w=0.5u l=82u
+XRF27 filter26 filter27 VSS rhigh w=0.5u l=82u
+XRF28 filter27 filter28 VSS rhigh w=0.5u l=82u
+XRF29 filter28 filter29 VSS rhigh w=0.5u l=82u
+XRF30 filter29 filter30 VSS rhigh w=0.5u l=82u
+XRF31 filter30 filter31 VSS rhigh w=0.5u l=82u
+XRF32 filter31 filter32 VSS rhigh w=0.5u l=82u
+XRF33 filter32 filter33 VSS rhigh w=0.5u l=82u
+XRF34 filter33 VREF VSS rhigh w=0.5u l=82u
 XCF1 VREF VSS cap_cmim w=73u l=73u
 XCF2 VREF VSS cap_cmim w=73u l=73u
 XCF3 VREF VSS cap_cmim w=73u l=73u
@@ -121,6 +149,11 @@ XCF4 VREF VSS cap_cmim w=73u l=73u
 XCF5 VREF VSS cap_cmim w=73u l=73u
 XCF6 VREF VSS cap_cmim w=73u l=73u
 XCF7 VREF VSS cap_cmim w=73u l=73u
+XCF8 VREF VSS cap_cmim w=73u l=73u
+XCF9 VREF VSS cap_cmim w=73u l=73u
+XCF10 VREF VSS cap_cmim w=73u l=73u
+XCF11 VREF VSS cap_cmim w=73u l=73u
+XCF12 VREF VSS cap_cmim w=73u l=73u
 * about 250 Ohm at 0.25 V (460 Ohm at ss), small against the source
 XMBYN GEN fast_on VREF VSS sg13_lv_nmos w=4u l=0.13u
 * completes the gate, mostly off at 0.25 V
@@ -128,6 +161,7 @@ XMBYP GEN fast_n VREF VDD sg13_lv_pmos w=2u l=0.13u
 
 * Estimate wire loads
 XCWPGATE pgate VSS cparasitic c=8f
+XCWPGATEF pgate_filter VSS cparasitic c=10f
 XCWNGATE ngate VSS cparasitic c=4f
 XCWIBIAS IBIAS VSS cparasitic c=5f
 XCWBIASN BIASN VSS cparasitic c=5f

@@ -9,7 +9,7 @@ XMINVP pd PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMINVN pd PD_N VSS VSS sg13_lv_nmos w=0.3u l=0.18u
 
 * Kick the filtered gate lines at wake
-* The filter capacitors are emptied in power-down and the 10 uA bias currents would take about 0.8 us to slew them, so resistors pull the lines toward their levels for the first 0.3 us, and the bypassed diodes finish the settling.
+* The filter capacitors are emptied in power-down and the 40 uA bias currents would take about 1.3 us to slew their 84 pF, so resistors pull the lines toward their levels for the first 0.3 us, and the bypassed diodes finish the settling.
 * 440 kOhm into 1 pF, about 0.3 us to the NOR's threshold at tt (0.17 us at ff_hot, 0.41 us at ss_cold)
 XRKICK PD_N kick_rc VSS rhigh w=0.5u l=135u
 XCKICK kick_rc VSS cap_cmim w=25.8u l=25.8u
@@ -27,37 +27,55 @@ XMKICKN2 kick pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMKICKBP kick_n kick VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * minimum inverter
 XMKICKBN kick_n kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* 15 kOhm pulls the tail line down from VDD, about 75 uA at first
-XRKTAIL tail_gate kick_tail VSS rppd w=1u l=60u
-* kick switch, on while the timer is low
-XMKTAIL kick_tail kick VSS VSS sg13_lv_nmos w=2u l=0.13u
-* 21 kOhm pulls the sink line up from VSS, about 55 uA at first
-XRKSINK kick_sink sink_gate VSS rppd w=1u l=80u
-* kick switch
-XMKSINK kick_sink kick_n VDD VDD sg13_lv_pmos w=4u l=0.13u
+* 3.75 kOhm pulls the tail line down from VDD, about 300 uA at first
+XRKTAIL tail_gate kick_tail VSS rppd w=1u l=15u
+* kick switch, thick oxide because a thin-oxide switch leaks several nA into the filtered line at ff_hot
+XMKTAIL kick_tail kick VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+* 5.3 kOhm pulls the sink line up from VSS, about 230 uA at first
+XRKSINK kick_sink sink_gate VSS rppd w=1u l=20u
+* kick switch, thick oxide like the tail's
+XMKSINK kick_sink kick_n VDD VDD sg13_hv_pmos w=40u l=0.45u ng=4
 
 * Bias diodes
-* PMOS diode for the 10 uA that the bias block sinks, one unit of the tail
-XMBP BIASP BIASP VDD VDD sg13_lv_pmos w=6.4u l=2u
-* NMOS diode for the 10 uA that the bias block sources, one unit of the folding sinks
-XMBN BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
+* The 40 uA of each line is split 3:1. Three units sit on the filtered line and only the fourth is a plain diode,
+* so the gate current through the filter resistor moves the line by a quarter of its drop and moves BIASP or BIASN by the rest.
+* The filter corner for the bias chain's noise is then set by a quarter of the resistor.
+* three units of the tail on the filtered line, which moves 0.72 mV (ff_hot) and 0.62 mV (ff_cold) for 1.8 and 1.5 nA of gate current
+XMBP1 BIASP tail_gate VDD VDD sg13_lv_pmos w=19.2u l=2u ng=3
+* one unit as the diode, BIASP rises 2.2 mV at ff_hot
+XMBP2 BIASP BIASP VDD VDD sg13_lv_pmos w=6.4u l=2u
+* three units of the folding sinks on the filtered line, which moves 0.54 mV (ff_hot) and 0.40 mV (ff_cold)
+XMBN1 BIASN sink_gate VSS VSS sg13_lv_nmos w=15u l=4u ng=3
+* one unit as the diode, BIASN falls 1.6 mV at ff_hot
+XMBN2 BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Filter the tail and sink gate lines
-* The bias chain's noise would reach IN through the pair's gate capacitance, so the lines are low-passed at about 2 kHz (tail) and 17 kHz (sinks).
 * The sequencer's FAST bypasses them in power-down and for 24 clock cycles after wake, so the window is the same at every corner.
-* 5 MOhm into the tail gate
-XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=1544u
+* 1.6 MOhm into the tail gate, 2.9 mV of drop at ff_hot; corner near 4.6 kHz with a quarter of it
+XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=494u
 * bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
 XMBYTAIL BIASP FAST tail_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
-* 12 pF of gate to VDD, with the tail's own 3.4 pF
-XCTAIL tail_gate VDD cap_cmim w=89.4u l=89.4u
+* 84 pF to VDD, with the tail's own 3.4 pF; the bypassed diodes settle it with about 0.27 us (0.32 mS at ff_hot)
+XCTAIL1 tail_gate VDD cap_cmim w=89.4u l=89.4u
+XCTAIL2 tail_gate VDD cap_cmim w=89.4u l=89.4u
+XCTAIL3 tail_gate VDD cap_cmim w=89.4u l=89.4u
+XCTAIL4 tail_gate VDD cap_cmim w=89.4u l=89.4u
+XCTAIL5 tail_gate VDD cap_cmim w=89.4u l=89.4u
+XCTAIL6 tail_gate VDD cap_cmim w=89.4u l=89.4u
+XCTAIL7 tail_gate VDD cap_cmim w=89.4u l=89.4u
 
-* 500 kOhm into the sink gates, small because NMOS gate leakage reaches 10 nA here at 85 C
-XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=155u
+* 1.3 MOhm into the sink gates, 2.2 mV of drop at ff_hot; corner near 5.4 kHz with a quarter of it
+XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=401u
 * bypass while settling, short and wide like the tail's
 XMBYSINK BIASN FAST sink_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
-* 12 pF, with the sinks' own 6.4 pF
-XCSINK sink_gate VSS cap_cmim w=89.4u l=89.4u
+* 84 pF, with the sinks' own 6.4 pF
+XCSINK1 sink_gate VSS cap_cmim w=89.4u l=89.4u
+XCSINK2 sink_gate VSS cap_cmim w=89.4u l=89.4u
+XCSINK3 sink_gate VSS cap_cmim w=89.4u l=89.4u
+XCSINK4 sink_gate VSS cap_cmim w=89.4u l=89.4u
+XCSINK5 sink_gate VSS cap_cmim w=89.4u l=89.4u
+XCSINK6 sink_gate VSS cap_cmim w=89.4u l=89.4u
+XCSINK7 sink_gate VSS cap_cmim w=89.4u l=89.4u
 
 * Input pair and tail
 * 25 units of the BIASP diode for 250 uA, 2u long for low gm and 1/f
@@ -159,7 +177,8 @@ XMCP cascode_p cascode_p cascp_foot VDD sg13_lv_pmos w=1.4u l=1u
 * Power-down clamps
 * pull the PMOS gate lines to VDD
 XMOFFBP BIASP PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
-XMOFFTAIL tail_gate PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
+* thick oxide on the filtered lines, so that the clamps leak no current through the filter resistors
+XMOFFTAIL tail_gate PD_N VDD VDD sg13_hv_pmos w=0.6u l=0.45u
 XMOFFMIR mirror PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFGP gate_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFCP cascode_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
@@ -167,7 +186,8 @@ XMOFFLOW low_bias PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 XMOFFABP classab_p PD_N VDD VDD sg13_lv_pmos w=0.5u l=0.18u
 * pull the NMOS gate lines to VSS
 XMOFFBN BIASN pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
-XMOFFSINK sink_gate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+* thick oxide like the tail clamp
+XMOFFSINK sink_gate pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMOFFGN gate_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFCN cascode_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFCD cascode_diode pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
