@@ -28,7 +28,7 @@ op
 * Margin vds - vdsat of every signal-path device, smallest first
 let headroom_mv = 1e9
 set smallest = none
-foreach device xm1 xm2 xmtail xm9 xm10 xm11 xm12 xm15 xmpo xmstail xmsa xmsb
+foreach device xm1 xm2 xmtail xm9 xm10 xm11 xm12 xm15 xmpo xmslowt xmslowa xmslowb
   let margin = 1e3*(abs(@n.xchannel.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xchannel.xota.{$device}.nsg13_lv_pmos[vdss]))
   echo "op: $device" $&margin mV
   if margin < headroom_mv
@@ -36,8 +36,17 @@ foreach device xm1 xm2 xmtail xm9 xm10 xm11 xm12 xm15 xmpo xmstail xmsa xmsb
     set smallest = $device
   end
 end
-foreach device xm5 xm6 xm7 xm8 xm16 xmno xmsc xmsd
+foreach device xm5 xm6 xm7 xm8 xm16 xmno
   let margin = 1e3*(abs(@n.xchannel.xota.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xchannel.xota.{$device}.nsg13_lv_nmos[vdss]))
+  echo "op: $device" $&margin mV
+  if margin < headroom_mv
+    let headroom_mv = margin
+    set smallest = $device
+  end
+end
+* the canceller's slow transconductor, whose load is thick oxide
+foreach device xmslowe
+  let margin = 1e3*(abs(@n.xchannel.xota.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xchannel.xota.{$device}.nsg13_hv_nmos[vdss]))
   echo "op: $device" $&margin mV
   if margin < headroom_mv
     let headroom_mv = margin

@@ -191,36 +191,62 @@ XMREPBYP common fast_n replica_source VDD sg13_lv_pmos w=2u l=0.13u
 * minimum inverter for the bypass PMOS
 XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* holds the replica gate at the reference while FAST is high, through the jump of the common node at wake
-XMREPCL replica FAST GEN VSS sg13_lv_nmos w=0.5u l=0.5u
-* sense amplifier tail for 5 uA, on the weak-inversion line so that it saturates below the inputs at 1.08 V and 0 C
-XMSTAIL sense_tail low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-* input on the replica gate, 4 um2 of thin oxide, so its own gate current (about 10 pA at ff_hot) stays near 1 % of the replica's while its flicker noise stays off IN
+* holds the replica gate at the reference in power-down and while the kick brings up the common node, which pushes the gate up through the replica's 1.5 pF
+XMREPCL replica pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
+XMREPCLK replica kick GEN VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* Fast sense amplifier
+* It drives the hold capacitor only while FAST is high and the block is on, so neither its noise nor GEN's reaches IN once the window ends, and the drive is held through a short power-down.
+XMSTAILSW sense_top fast_n VDD VDD sg13_lv_pmos w=4u l=0.13u
+* 5 uA on the weak-inversion line, so it saturates below the inputs at 1.08 V and 0 C
+XMSTAIL sense_tail low_bias sense_top VDD sg13_lv_pmos w=20u l=1u ng=2
+* 4 um2 of thin oxide, so its own gate current (about 10 pA at ff_hot) stays near 1 % of the replica's
 XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
-* input on the unfiltered reference, because sensing VREF itself through its filter closes a positive loop
-XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
-* mirror load, wide so that the output saturates with the cancelling gates near 0.19 V at ff_hot
+XMSB sense_out GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
 XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
-* mirror load, output to the cancelling gates
-XMSD cancel sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
-* The sink and both copies are four equal 6/4u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
+XMSD sense_out sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
+* thick oxide, because an lv switch would leak nA off the hold capacitor at ff_hot
+XMSENSESW sense_out fast_on cancel VSS sg13_hv_nmos w=1u l=1u
+* FAST and PD_N
+XMONP1 on_mid fast_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMONP2 fast_on pd on_mid VDD sg13_lv_pmos w=0.5u l=0.13u
+XMONN1 fast_on fast_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMONN2 fast_on pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Hold the drive
+* 8 pF keeps the slow loop's crossover at a quarter of the replica gate's own pole, and the sense amplifier's output pole above its crossover.
+* The plus terminal is on VSS, because the model's 55 mOhm series resistor on this pA node left the operating point singular.
+XCHOLD VSS cancel cap_cmim w=73u l=73u
+
+* Slow transconductor
+* Its tail is the gate current of 8 replica fingers, so its gm follows the gate current as the replica's own conductance does, and the phase margin holds at every corner.
+XMSLOWG replica_source slow_gate replica_source replica_source sg13_lv_pmos w=80u l=0.5u ng=8
+XMSLOWN slow_gate slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWREF slow_bias slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWD slow_bias slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWT slow_tail slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+* 5 um2 of thin oxide for a few pA of gate current and a few mV of offset; long and with the well on VDD, so the tail sits high enough for the output to saturate at 0 C
+XMSLOWA slow_diode replica slow_tail VDD sg13_lv_pmos w=0.3u l=16u
+XMSLOWB cancel GEN slow_tail VDD sg13_lv_pmos w=0.3u l=16u
+XMSLOWC slow_diode slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWE cancel slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
+
+* The sink and both copies are four equal 3/8u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
 * sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
-XMSINK1 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMSINK2 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMSINK3 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMSINK4 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMSINK1 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMSINK2 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMSINK3 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMSINK4 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
 * copy off the inverting input
-XMCIN1 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCIN2 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCIN3 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCIN4 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
+XMCIN1 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCIN2 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCIN3 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCIN4 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
 * copy off the non-inverting input
-XMCREF1 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCREF2 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCREF3 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-* pulls the cancelling gates to VSS while FAST is high, so the sink draws nothing through the replica clamp from the reference
-XMOFFCAN cancel FAST VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMCREF1 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCREF2 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCREF3 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
 
 * Estimate wire loads
 XCWINM INM VSS cparasitic c=150f
@@ -237,7 +263,7 @@ XCWBIASN BIASN VSS cparasitic c=10f
 XCWTAIL tail_gate VSS cparasitic c=10f
 XCWREPLICA replica VSS cparasitic c=10f
 XCWREPSOURCE replica_source VSS cparasitic c=10f
-XCWCANCEL cancel VSS cparasitic c=5f
+XCWCANCEL cancel VSS cparasitic c=20f
 XCWSENSE sense_tail VSS cparasitic c=5f
 XCWSINK sink_gate VSS cparasitic c=10f
 XCWPD pd VSS cparasitic c=5f
@@ -265,5 +291,13 @@ XCWSTACK stack_bias VSS cparasitic c=5f
 XCWLOW low_bias VSS cparasitic c=10f
 XCWFASTN fast_n VSS cparasitic c=5f
 XCWSENSED sense_diode VSS cparasitic c=5f
+XCWSENSETOP sense_top VSS cparasitic c=2f
+XCWSENSEOUT sense_out VSS cparasitic c=5f
+XCWSLOWBIAS slow_bias VSS cparasitic c=5f
+XCWSLOWGATE slow_gate VSS cparasitic c=5f
+XCWSLOWTAIL slow_tail VSS cparasitic c=5f
+XCWSLOWDIODE slow_diode VSS cparasitic c=5f
+XCWONMID on_mid VSS cparasitic c=1f
+XCWFASTON fast_on VSS cparasitic c=3f
 
 .ends fulrest_ota
