@@ -28,7 +28,7 @@ op
 * Margin vds - vdsat of every signal-path device, smallest first
 let headroom_mv = 1e9
 set smallest = none
-foreach device xm1 xm2 xmtail xm9 xm10 xm11 xm12 xm15 xmpo xmslowt xmslowa xmslowb
+foreach device xm1 xm2 xmtail xm9 xm10 xm11 xm12 xm15 xmpo
   let margin = 1e3*(abs(@n.xchannel.xota.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xchannel.xota.{$device}.nsg13_lv_pmos[vdss]))
   echo "op: $device" $&margin mV
   if margin < headroom_mv
@@ -44,14 +44,20 @@ foreach device xm5 xm6 xm7 xm8 xm16 xmno
     set smallest = $device
   end
 end
-* the canceller's slow transconductor, whose load is thick oxide
-foreach device xmslowe
-  let margin = 1e3*(abs(@n.xchannel.xota.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xchannel.xota.{$device}.nsg13_hv_nmos[vdss]))
+* the canceller's slow transconductor, the only part of it on after FAST falls
+foreach device xmslowt xmslowa xmslowb
+  let margin = 1e3*(abs(@n.xchannel.xota.xcancel.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xchannel.xota.xcancel.{$device}.nsg13_lv_pmos[vdss]))
   echo "op: $device" $&margin mV
   if margin < headroom_mv
     let headroom_mv = margin
     set smallest = $device
   end
+end
+let margin = 1e3*(@n.xchannel.xota.xcancel.xmslowe.nsg13_hv_nmos[vds] - @n.xchannel.xota.xcancel.xmslowe.nsg13_hv_nmos[vdss])
+echo "op: xmslowe" $&margin mV
+if margin < headroom_mv
+  let headroom_mv = margin
+  set smallest = xmslowe
 end
 echo "op: smallest margin at $smallest"
 print headroom_mv

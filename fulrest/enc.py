@@ -19,7 +19,7 @@ GROUPS = (
     ("folding sinks", r"\.xota\.xm[56]\."),
     ("PMOS mirror and cascodes", r"\.xota\.x(m9|m1[0-2]|m[78]|rt[12])\."),
     ("filtered bias lines", r"\.xota\.x(rf(tail|sink|cn)|c(tail|sink|fcn)|mby(tail|sink|cn)|mb[pn]|mc(ns|n|ps|p)|rcp|[mr]k(tail|sink))\."),
-    ("gate-current canceller", r"\.xota\.x(mrep|mrepcl|mrepbyp?|rrep|crep|mfast[pn]|mstail(sw)?|ms[a-d]|msensesw|mon[np][12]|mrepclk|chold|mslow(ref|[a-e]|[tgnd])|msink\d*|mcin\d*|mcref\d*)\."),
+    ("gate-current canceller", r"\.xota\.xcancel\."),
     ("bypass gates, reset and IN", r"\.xfbnet\..*\.nsg13_(lv|hv)_[np]mos$"),
     ("VREF generator and filter", r"\.xbias\.x(rgen|mpgen|mgen|mpset|mnset|rset\d+|msetsw|msetdn|mnf|mout|rf\d+|cf\d+|mby[np]|rk[tb]\d+)\."),
     ("bias mirrors", r"\.xbias\.x(mpin|msw[np]\d*|mpup|mpbn|mpfd|mnin|mnbp|mbpsw|mndn)\."),

@@ -175,11 +175,57 @@ XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Cancel the input gate current
+Xcancel INM INP common GEN FAST pd kick low_bias cancel cancel VDD VSS fulrest_canceller
+
+* Estimate wire loads
+XCWINM INM VSS cparasitic c=150f
+XCWINP INP VSS cparasitic c=20f
+XCWCOMMON common VSS cparasitic c=30f
+XCWFOLDL fold_left VSS cparasitic c=20f
+XCWFOLDR fold_right VSS cparasitic c=20f
+XCWMIRROR mirror VSS cparasitic c=10f
+XCWGATEP gate_p VSS cparasitic c=10f
+XCWGATEN gate_n VSS cparasitic c=10f
+XCWOUT OUT VSS cparasitic c=20f
+XCWBIASP BIASP VSS cparasitic c=10f
+XCWBIASN BIASN VSS cparasitic c=10f
+XCWTAIL tail_gate VSS cparasitic c=10f
+XCWSINK sink_gate VSS cparasitic c=10f
+XCWPD pd VSS cparasitic c=5f
+XCWKICKRC kick_rc VSS cparasitic c=5f
+XCWKICKMID kick_mid VSS cparasitic c=2f
+XCWKICK kick VSS cparasitic c=5f
+XCWKICKN kick_n VSS cparasitic c=5f
+XCWKICKTAIL kick_tail VSS cparasitic c=5f
+XCWKICKSINK kick_sink VSS cparasitic c=5f
+XCWCASN cascode_n VSS cparasitic c=10f
+XCWCASDIODE cascode_diode VSS cparasitic c=5f
+XCWCASP cascode_p VSS cparasitic c=10f
+XCWCASPFOOT cascp_foot VSS cparasitic c=2f
+XCWTOPL top_left VSS cparasitic c=10f
+XCWTOPR top_right VSS cparasitic c=10f
+XCWCASPL casp_left VSS cparasitic c=10f
+XCWCASPR casp_right VSS cparasitic c=10f
+XCWCOMPP comp_p VSS cparasitic c=5f
+XCWCOMPN comp_n VSS cparasitic c=5f
+XCWABP classab_p VSS cparasitic c=10f
+XCWABN classab_n VSS cparasitic c=10f
+XCWABPMID abp_mid VSS cparasitic c=5f
+XCWABNMID abn_mid VSS cparasitic c=5f
+XCWSTACK stack_bias VSS cparasitic c=5f
+XCWLOW low_bias VSS cparasitic c=10f
+
+.ends fulrest_ota
+
+* Gate-current canceller
+* The amplifier ties DRIVE to CANCEL. They are separate ports so that a bench can break the loop between the hold capacitor and the cancelling gates.
+.subckt fulrest_canceller INM INP COMMON GEN FAST PD KICK LOW_BIAS DRIVE CANCEL VDD VSS
+
 * The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
 * The replica is the pair's own 10/0.5u finger at the pair's bias, with its drain on its source so that no channel current flows.
 * Both of its edges then pass gate current, 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1, because the pair's drains sit 0.08 V above its gates at ff_hot and near them elsewhere.
 * The count therefore sits between the two fast corners, where the gate current is largest. 58 fingers leave about +0.08 nA at ff_hot and -0.06 nA at ff_cold, with mismatch inside 0.15 nA.
-XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=580u l=0.5u ng=58
+XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=590u l=0.5u ng=59
 * The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
 * 2 MOhm, 2 mV of drop at ff_hot
 XRREP common replica_source VSS rhigh w=0.5u l=616u
@@ -206,7 +252,7 @@ XMSB sense_out GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
 XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
 XMSD sense_out sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
 * thick oxide, because an lv switch would leak nA off the hold capacitor at ff_hot
-XMSENSESW sense_out fast_on cancel VSS sg13_hv_nmos w=1u l=1u
+XMSENSESW sense_out fast_on drive VSS sg13_hv_nmos w=1u l=1u
 * FAST and PD_N
 XMONP1 on_mid fast_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMONP2 fast_on pd on_mid VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -216,7 +262,7 @@ XMONN2 fast_on pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Hold the drive
 * 8 pF keeps the slow loop's crossover at a quarter of the replica gate's own pole, and the sense amplifier's output pole above its crossover.
 * The plus terminal is on VSS, because the model's 55 mOhm series resistor on this pA node left the operating point singular.
-XCHOLD VSS cancel cap_cmim w=73u l=73u
+XCHOLD VSS drive cap_cmim w=73u l=73u
 
 * Slow transconductor
 * Its tail is the gate current of 8 replica fingers, so its gm follows the gate current as the replica's own conductance does, and the phase margin holds at every corner.
@@ -225,11 +271,11 @@ XMSLOWN slow_gate slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
 XMSLOWREF slow_bias slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
 XMSLOWD slow_bias slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
 XMSLOWT slow_tail slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
-* 5 um2 of thin oxide for a few pA of gate current and a few mV of offset; long and with the well on VDD, so the tail sits high enough for the output to saturate at 0 C
-XMSLOWA slow_diode replica slow_tail VDD sg13_lv_pmos w=0.3u l=16u
-XMSLOWB cancel GEN slow_tail VDD sg13_lv_pmos w=0.3u l=16u
+* 19 um2 of thin oxide for about 1 mV of offset, with about 1 pA of gate current at ff_hot because the tail sits only 0.25 V above the inputs; long and with the well on VDD, so the output saturates at 0 C
+XMSLOWA slow_diode replica slow_tail VDD sg13_lv_pmos w=0.6u l=32u
+XMSLOWB drive GEN slow_tail VDD sg13_lv_pmos w=0.6u l=32u
 XMSLOWC slow_diode slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
-XMSLOWE cancel slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWE drive slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
 
 * The sink and both copies are four equal 3/8u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
 * sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
@@ -249,46 +295,11 @@ XMCREF3 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
 XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
 
 * Estimate wire loads
-XCWINM INM VSS cparasitic c=150f
-XCWINP INP VSS cparasitic c=20f
-XCWCOMMON common VSS cparasitic c=30f
-XCWFOLDL fold_left VSS cparasitic c=20f
-XCWFOLDR fold_right VSS cparasitic c=20f
-XCWMIRROR mirror VSS cparasitic c=10f
-XCWGATEP gate_p VSS cparasitic c=10f
-XCWGATEN gate_n VSS cparasitic c=10f
-XCWOUT OUT VSS cparasitic c=20f
-XCWBIASP BIASP VSS cparasitic c=10f
-XCWBIASN BIASN VSS cparasitic c=10f
-XCWTAIL tail_gate VSS cparasitic c=10f
 XCWREPLICA replica VSS cparasitic c=10f
 XCWREPSOURCE replica_source VSS cparasitic c=10f
-XCWCANCEL cancel VSS cparasitic c=20f
+XCWCANCEL cancel VSS cparasitic c=10f
+XCWDRIVE drive VSS cparasitic c=10f
 XCWSENSE sense_tail VSS cparasitic c=5f
-XCWSINK sink_gate VSS cparasitic c=10f
-XCWPD pd VSS cparasitic c=5f
-XCWKICKRC kick_rc VSS cparasitic c=5f
-XCWKICKMID kick_mid VSS cparasitic c=2f
-XCWKICK kick VSS cparasitic c=5f
-XCWKICKN kick_n VSS cparasitic c=5f
-XCWKICKTAIL kick_tail VSS cparasitic c=5f
-XCWKICKSINK kick_sink VSS cparasitic c=5f
-XCWCASN cascode_n VSS cparasitic c=10f
-XCWCASDIODE cascode_diode VSS cparasitic c=5f
-XCWCASP cascode_p VSS cparasitic c=10f
-XCWCASPFOOT cascp_foot VSS cparasitic c=2f
-XCWTOPL top_left VSS cparasitic c=10f
-XCWTOPR top_right VSS cparasitic c=10f
-XCWCASPL casp_left VSS cparasitic c=10f
-XCWCASPR casp_right VSS cparasitic c=10f
-XCWCOMPP comp_p VSS cparasitic c=5f
-XCWCOMPN comp_n VSS cparasitic c=5f
-XCWABP classab_p VSS cparasitic c=10f
-XCWABN classab_n VSS cparasitic c=10f
-XCWABPMID abp_mid VSS cparasitic c=5f
-XCWABNMID abn_mid VSS cparasitic c=5f
-XCWSTACK stack_bias VSS cparasitic c=5f
-XCWLOW low_bias VSS cparasitic c=10f
 XCWFASTN fast_n VSS cparasitic c=5f
 XCWSENSED sense_diode VSS cparasitic c=5f
 XCWSENSETOP sense_top VSS cparasitic c=2f
@@ -299,5 +310,4 @@ XCWSLOWTAIL slow_tail VSS cparasitic c=5f
 XCWSLOWDIODE slow_diode VSS cparasitic c=5f
 XCWONMID on_mid VSS cparasitic c=1f
 XCWFASTON fast_on VSS cparasitic c=3f
-
-.ends fulrest_ota
+.ends fulrest_canceller

@@ -165,8 +165,9 @@ def test_unmatched_devices_go_to_the_last_group():
     ("n.xchannel.xbias.xrset3.nr1", "VREF generator and filter"),
     ("n.xchannel.xota.xmno.nsg13_lv_nmos", "output stage"),
     ("n.xchannel.xota.xmlows.nsg13_lv_nmos", "output stage"),
-    ("n.xchannel.xota.xmsink3.nsg13_hv_nmos", "gate-current canceller"),
-    ("n.xchannel.xota.xmcref1.nsg13_hv_nmos", "gate-current canceller"),
+    ("n.xchannel.xota.xcancel.xmsink3.nsg13_hv_nmos", "gate-current canceller"),
+    ("n.xchannel.xota.xcancel.xmcref1.nsg13_hv_nmos", "gate-current canceller"),
+    ("r.xchannel.xota.xcancel.xchold.r1", "gate-current canceller"),
     ("rsupply", REST),
 ])
 def test_netlist_devices_fall_in_their_groups(device, group):
