@@ -206,52 +206,7 @@ XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Cancel the input gate current
-* The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
-* The replica is the pair's own 10/0.5u finger at the pair's bias, with its drain on its source so that no channel current flows.
-* Both of its edges then pass gate current, 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1, because the pair's drains sit 0.08 V above its gates at ff_hot and near them elsewhere.
-* The count therefore sits between the two fast corners, where the gate current is largest. 58 fingers leave about +0.08 nA at ff_hot and -0.06 nA at ff_cold, with mismatch inside 0.15 nA.
-XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=580u l=0.5u ng=58
-* The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
-* 2 MOhm, 2 mV of drop at ff_hot
-XRREP common replica_source VSS rhigh w=0.5u l=616u
-* 4 pF, about 8 us, so the resistor's own noise stays off the replica gate in the shaper's band
-XCREP replica_source VSS cap_cmim w=51.6u l=51.6u
-* bypass while FAST is high; a gate, because the node sits near 0.67 V at ss_cold
-XMREPBY common FAST replica_source VSS sg13_lv_nmos w=2u l=0.13u
-XMREPBYP common fast_n replica_source VDD sg13_lv_pmos w=2u l=0.13u
-* minimum inverter for the bypass PMOS
-XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* holds the replica gate at the reference while FAST is high, through the jump of the common node at wake
-XMREPCL replica FAST GEN VSS sg13_lv_nmos w=0.5u l=0.5u
-* sense amplifier tail for 5 uA, on the weak-inversion line so that it saturates below the inputs at 1.08 V and 0 C
-XMSTAIL sense_tail low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-* input on the replica gate, 4 um2 of thin oxide, so its own gate current (about 10 pA at ff_hot) stays near 1 % of the replica's while its flicker noise stays off IN
-XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
-* input on the unfiltered reference, because sensing VREF itself through its filter closes a positive loop
-XMSB cancel GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
-* mirror load, wide so that the output saturates with the cancelling gates near 0.19 V at ff_hot
-XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
-* mirror load, output to the cancelling gates
-XMSD cancel sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
-* The sink and both copies are four equal 6/4u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
-* sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
-XMSINK1 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMSINK2 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMSINK3 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMSINK4 replica cancel VSS VSS sg13_hv_nmos w=6u l=4u
-* copy off the inverting input
-XMCIN1 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCIN2 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCIN3 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCIN4 INM cancel VSS VSS sg13_hv_nmos w=6u l=4u
-* copy off the non-inverting input
-XMCREF1 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCREF2 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCREF3 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=6u l=4u
-* pulls the cancelling gates to VSS while FAST is high, so the sink draws nothing through the replica clamp from the reference
-XMOFFCAN cancel FAST VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+Xcancel INM INP common GEN FAST pd kick low_bias cancel cancel VDD VSS fulrest_canceller
 
 * Estimate wire loads
 XCWINM INM VSS cparasitic c=150f
@@ -266,10 +221,6 @@ XCWOUT OUT VSS cparasitic c=20f
 XCWBIASP BIASP VSS cparasitic c=10f
 XCWBIASN BIASN VSS cparasitic c=10f
 XCWTAIL tail_gate VSS cparasitic c=10f
-XCWREPLICA replica VSS cparasitic c=10f
-XCWREPSOURCE replica_source VSS cparasitic c=10f
-XCWCANCEL cancel VSS cparasitic c=5f
-XCWSENSE sense_tail VSS cparasitic c=5f
 XCWSINK sink_gate VSS cparasitic c=10f
 XCWPD pd VSS cparasitic c=5f
 XCWKICKRC kick_rc VSS cparasitic c=5f
@@ -296,7 +247,100 @@ XCWABPMID abp_mid VSS cparasitic c=5f
 XCWABNMID abn_mid VSS cparasitic c=5f
 XCWSTACK stack_bias VSS cparasitic c=5f
 XCWLOW low_bias VSS cparasitic c=10f
-XCWFASTN fast_n VSS cparasitic c=5f
-XCWSENSED sense_diode VSS cparasitic c=5f
 
 .ends fulrest_ota
+
+* Gate-current canceller
+* The amplifier ties DRIVE to CANCEL. They are separate ports so that a bench can break the loop between the hold capacitor and the cancelling gates.
+.subckt fulrest_canceller INM INP COMMON GEN FAST PD KICK LOW_BIAS DRIVE CANCEL VDD VSS
+
+* The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
+* The replica is the pair's own 10/0.5u finger at the pair's bias, with its drain on its source so that no channel current flows.
+* Both of its edges then pass gate current, 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1, because the pair's drains sit 0.08 V above its gates at ff_hot and near them elsewhere.
+* The count therefore sits between the two fast corners, where the gate current is largest. 58 fingers leave about +0.08 nA at ff_hot and -0.06 nA at ff_cold, with mismatch inside 0.15 nA.
+XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=590u l=0.5u ng=59
+* The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
+* 2 MOhm, 2 mV of drop at ff_hot
+XRREP common replica_source VSS rhigh w=0.5u l=616u
+* 4 pF, about 8 us, so the resistor's own noise stays off the replica gate in the shaper's band
+XCREP replica_source VSS cap_cmim w=51.6u l=51.6u
+* bypass while FAST is high; a gate, because the node sits near 0.67 V at ss_cold
+XMREPBY common FAST replica_source VSS sg13_lv_nmos w=2u l=0.13u
+XMREPBYP common fast_n replica_source VDD sg13_lv_pmos w=2u l=0.13u
+* minimum inverter for the bypass PMOS
+XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* holds the replica gate at the reference in power-down and while the kick brings up the common node, which pushes the gate up through the replica's 1.5 pF
+XMREPCL replica pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
+XMREPCLK replica kick GEN VSS sg13_lv_nmos w=0.5u l=0.5u
+
+* Fast sense amplifier
+* It drives the hold capacitor only while FAST is high and the block is on, so neither its noise nor GEN's reaches IN once the window ends, and the drive is held through a short power-down.
+XMSTAILSW sense_top fast_n VDD VDD sg13_lv_pmos w=4u l=0.13u
+* 5 uA on the weak-inversion line, so it saturates below the inputs at 1.08 V and 0 C
+XMSTAIL sense_tail low_bias sense_top VDD sg13_lv_pmos w=20u l=1u ng=2
+* 4 um2 of thin oxide, so its own gate current (about 10 pA at ff_hot) stays near 1 % of the replica's
+XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
+XMSB sense_out GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
+XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
+XMSD sense_out sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
+* thick oxide, because an lv switch would leak nA off the hold capacitor at ff_hot
+XMSENSESW sense_out fast_on drive VSS sg13_hv_nmos w=1u l=1u
+* FAST and PD_N
+XMONP1 on_mid fast_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMONP2 fast_on pd on_mid VDD sg13_lv_pmos w=0.5u l=0.13u
+XMONN1 fast_on fast_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMONN2 fast_on pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Hold the drive
+* 8 pF keeps the slow loop's crossover at a quarter of the replica gate's own pole, and the sense amplifier's output pole above its crossover.
+* The plus terminal is on VSS, because the model's 55 mOhm series resistor on this pA node left the operating point singular.
+XCHOLD VSS drive cap_cmim w=73u l=73u
+
+* Slow transconductor
+* Its tail is the gate current of 8 replica fingers, so its gm follows the gate current as the replica's own conductance does, and the phase margin holds at every corner.
+XMSLOWG replica_source slow_gate replica_source replica_source sg13_lv_pmos w=80u l=0.5u ng=8
+XMSLOWN slow_gate slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWREF slow_bias slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWD slow_bias slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWT slow_tail slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+* 19 um2 of thin oxide for about 1 mV of offset, with about 1 pA of gate current at ff_hot because the tail sits only 0.25 V above the inputs; long and with the well on VDD, so the output saturates at 0 C
+XMSLOWA slow_diode replica slow_tail VDD sg13_lv_pmos w=0.6u l=32u
+XMSLOWB drive GEN slow_tail VDD sg13_lv_pmos w=0.6u l=32u
+XMSLOWC slow_diode slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
+XMSLOWE drive slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
+
+* The sink and both copies are four equal 3/8u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
+* sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
+XMSINK1 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMSINK2 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMSINK3 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMSINK4 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
+* copy off the inverting input
+XMCIN1 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCIN2 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCIN3 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCIN4 INM cancel VSS VSS sg13_hv_nmos w=3u l=8u
+* copy off the non-inverting input
+XMCREF1 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCREF2 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCREF3 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
+
+* Estimate wire loads
+XCWREPLICA replica VSS cparasitic c=10f
+XCWREPSOURCE replica_source VSS cparasitic c=10f
+XCWCANCEL cancel VSS cparasitic c=10f
+XCWDRIVE drive VSS cparasitic c=10f
+XCWSENSE sense_tail VSS cparasitic c=5f
+XCWFASTN fast_n VSS cparasitic c=5f
+XCWSENSED sense_diode VSS cparasitic c=5f
+XCWSENSETOP sense_top VSS cparasitic c=2f
+XCWSENSEOUT sense_out VSS cparasitic c=5f
+XCWSLOWBIAS slow_bias VSS cparasitic c=5f
+XCWSLOWGATE slow_gate VSS cparasitic c=5f
+XCWSLOWTAIL slow_tail VSS cparasitic c=5f
+XCWSLOWDIODE slow_diode VSS cparasitic c=5f
+XCWONMID on_mid VSS cparasitic c=1f
+XCWFASTON fast_on VSS cparasitic c=3f
+.ends fulrest_canceller
