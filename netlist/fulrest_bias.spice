@@ -107,7 +107,8 @@ XRKB3 keep13 VSS VSS rhigh w=0.5u l=60u
 XMOUT OUT pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * Filter the reference
-* 34 units of 266 kOhm for RF of 9 MOhm and 12 plates of 8 pF for CF of 96 pF, RF*CF^2 = 8.3e-14 Ohm*F^2 at tt
+* 51 units of 266 kOhm for RF of 13.6 MOhm and 12 plates of 8 pF for CF of 96 pF, RF*CF^2 = 1.25e-13 Ohm*F^2 at tt.
+* RF is as long as the current that the canceller leaves on VREF allows: 64 pA drops 0.65 mV across it at ff_cold.
 XRF1 GEN filter1 VSS rhigh w=0.5u l=82u
 XRF2 filter1 filter2 VSS rhigh w=0.5u l=82u
 XRF3 filter2 filter3 VSS rhigh w=0.5u l=82u
@@ -141,7 +142,24 @@ XRF30 filter29 filter30 VSS rhigh w=0.5u l=82u
 XRF31 filter30 filter31 VSS rhigh w=0.5u l=82u
 XRF32 filter31 filter32 VSS rhigh w=0.5u l=82u
 XRF33 filter32 filter33 VSS rhigh w=0.5u l=82u
-XRF34 filter33 VREF VSS rhigh w=0.5u l=82u
+XRF34 filter33 filter34 VSS rhigh w=0.5u l=82u
+XRF35 filter34 filter35 VSS rhigh w=0.5u l=82u
+XRF36 filter35 filter36 VSS rhigh w=0.5u l=82u
+XRF37 filter36 filter37 VSS rhigh w=0.5u l=82u
+XRF38 filter37 filter38 VSS rhigh w=0.5u l=82u
+XRF39 filter38 filter39 VSS rhigh w=0.5u l=82u
+XRF40 filter39 filter40 VSS rhigh w=0.5u l=82u
+XRF41 filter40 filter41 VSS rhigh w=0.5u l=82u
+XRF42 filter41 filter42 VSS rhigh w=0.5u l=82u
+XRF43 filter42 filter43 VSS rhigh w=0.5u l=82u
+XRF44 filter43 filter44 VSS rhigh w=0.5u l=82u
+XRF45 filter44 filter45 VSS rhigh w=0.5u l=82u
+XRF46 filter45 filter46 VSS rhigh w=0.5u l=82u
+XRF47 filter46 filter47 VSS rhigh w=0.5u l=82u
+XRF48 filter47 filter48 VSS rhigh w=0.5u l=82u
+XRF49 filter48 filter49 VSS rhigh w=0.5u l=82u
+XRF50 filter49 filter50 VSS rhigh w=0.5u l=82u
+XRF51 filter50 VREF VSS rhigh w=0.5u l=82u
 XCF1 VREF VSS cap_cmim w=73u l=73u
 XCF2 VREF VSS cap_cmim w=73u l=73u
 XCF3 VREF VSS cap_cmim w=73u l=73u

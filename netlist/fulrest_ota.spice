@@ -38,21 +38,21 @@ XMKSINK kick_sink kick_n VDD VDD sg13_hv_pmos w=40u l=0.45u ng=4
 
 * Bias diodes
 * The 40 uA of each line is split 3:1. Three units sit on the filtered line and only the fourth is a plain diode,
-* so the gate current through the filter resistor moves the line by a quarter of its drop and moves BIASP or BIASN by the rest.
-* The filter corner for the bias chain's noise is then set by a quarter of the resistor.
-* three units of the tail on the filtered line, which moves 0.72 mV (ff_hot) and 0.62 mV (ff_cold) for 1.8 and 1.5 nA of gate current
+* so the gate current through the filter resistor moves the line by about a quarter of its drop and moves BIASP or BIASN by the rest.
+* In the band the resistor's noise on the line still falls as 1/(C*sqrt(R)), while its corner rises four times.
+* three units of the tail on the filtered line, which moves 0.95 mV (ff_hot) and 0.81 mV (ff_cold)
 XMBP1 BIASP tail_gate VDD VDD sg13_lv_pmos w=19.2u l=2u ng=3
-* one unit as the diode, BIASP rises 2.2 mV at ff_hot
+* one unit as the diode, BIASP falls 2.6 mV at ff_hot
 XMBP2 BIASP BIASP VDD VDD sg13_lv_pmos w=6.4u l=2u
-* three units of the folding sinks on the filtered line, which moves 0.54 mV (ff_hot) and 0.40 mV (ff_cold)
+* three units of the folding sinks on the filtered line, which moves 0.93 mV (ff_hot) and 0.67 mV (ff_cold)
 XMBN1 BIASN sink_gate VSS VSS sg13_lv_nmos w=15u l=4u ng=3
-* one unit as the diode, BIASN falls 1.6 mV at ff_hot
+* one unit as the diode, BIASN rises 2.5 mV at ff_hot
 XMBN2 BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Filter the tail and sink gate lines
 * The sequencer's FAST bypasses them in power-down and for 24 clock cycles after wake, so the window is the same at every corner.
-* 1.6 MOhm into the tail gate, 2.9 mV of drop at ff_hot; corner near 4.6 kHz with a quarter of it
-XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=494u
+* 2 MOhm, as large as the 1 mV limit on the line allows: 3.5 mV of drop at ff_hot, corner near 3.7 kHz at tt with a quarter of it
+XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=613u
 * bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
 XMBYTAIL BIASP FAST tail_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
 * 84 pF to VDD, with the tail's own 3.4 pF; the bypassed diodes settle it with about 0.27 us (0.32 mS at ff_hot)
@@ -64,8 +64,8 @@ XCTAIL5 tail_gate VDD cap_cmim w=89.4u l=89.4u
 XCTAIL6 tail_gate VDD cap_cmim w=89.4u l=89.4u
 XCTAIL7 tail_gate VDD cap_cmim w=89.4u l=89.4u
 
-* 1.3 MOhm into the sink gates, 2.2 mV of drop at ff_hot; corner near 5.4 kHz with a quarter of it
-XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=401u
+* 2 MOhm like the tail's: 3.4 mV of drop at ff_hot, corner near 3.6 kHz at tt
+XRFSINK BIASN sink_gate VSS rhigh w=0.5u l=602u
 * bypass while settling, short and wide like the tail's
 XMBYSINK BIASN FAST sink_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
 * 84 pF, with the sinks' own 6.4 pF
@@ -78,7 +78,7 @@ XCSINK6 sink_gate VSS cap_cmim w=89.4u l=89.4u
 XCSINK7 sink_gate VSS cap_cmim w=89.4u l=89.4u
 
 * Input pair and tail
-* 25 units of the BIASP diode for 250 uA, 2u long for low gm and 1/f
+* 25 units of the BIASP diode, 229 uA (ss_cold) to 280 uA (ff_hot), 2u long for low gm and 1/f; 194 mV of margin at ss_cold
 XMTAIL common tail_gate VDD VDD sg13_lv_pmos w=160u l=2u ng=16
 * 1000u wide and 0.5u long: weak inversion for gm, 500 um2 for 1/f
 XM1 fold_left INM common common sg13_lv_pmos w=1000u l=0.5u ng=100
