@@ -51,9 +51,11 @@ XMBN2 BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Filter the tail and sink gate lines
 * The sequencer's FAST bypasses them in power-down and for 24 clock cycles after wake, so the window is the same at every corner.
+* The kick's residue still leaves the lines up to 8.5 mV off their final levels when FAST falls (tail +5.7 mV at ss_hot, -8.5 mV at ff_hot after 50 ns of power-down).
+* That moves OUT by about 0.3 mV at the top code, and it fades with the filters' 40 us.
 * 2 MOhm, as large as the 1 mV limit on the line allows: 3.5 mV of drop at ff_hot, corner near 3.7 kHz at tt with a quarter of it
 XRFTAIL BIASP tail_gate VSS rhigh w=0.5u l=613u
-* bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide so the diode settles the line within the window
+* bypass while settling, NMOS because the line sits 0.7 V below VDD; short and wide, so the diodes alone set the 0.26 us settling (ss_cold, ff_cold)
 XMBYTAIL BIASP FAST tail_gate VSS sg13_lv_nmos w=20u l=0.13u ng=2
 * 84 pF to VDD, with the tail's own 3.4 pF; the bypassed diodes settle it with about 0.27 us (0.32 mS at ff_hot)
 XCTAIL1 tail_gate VDD cap_cmim w=89.4u l=89.4u
