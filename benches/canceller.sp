@@ -58,12 +58,10 @@ Xhost IBIAS HOST_VDD 0 host_mirror
 * capacitor and the cancelling gates. The sources take their levels from the channel's operating point.
 VCOMMON COPY_COMMON 0 0
 VGEN COPY_GEN 0 0
-VLOW COPY_LOW 0 0
 VINPUTS COPY_INPUTS 0 0
 VCOPYFAST COPY_FAST 0 0
 VCOPYPD COPY_PD 0 0
-VCOPYKICK COPY_KICK 0 0
-Xcopy COPY_INPUTS COPY_INPUTS COPY_COMMON COPY_GEN COPY_FAST COPY_PD COPY_KICK COPY_LOW COPY_DRIVE COPY_CANCEL VDD 0 fulrest_canceller
+Xcopy COPY_INPUTS COPY_INPUTS COPY_COMMON COPY_GEN COPY_FAST COPY_PD COPY_DRIVE COPY_CANCEL VDD 0 fulrest_canceller
 * Tian probe: series source towards the cancelling gates, current into them
 VPROBE COPY_CANCEL COPY_DRIVE DC 0 AC 0
 IPROBE 0 COPY_CANCEL DC 0 AC 0
@@ -86,11 +84,9 @@ set copy_ua = "$&copy_ua"
 set copy_slope = "$&copy_slope"
 let common_level = v(xchannel.xota.common)
 let gen_level = v(xchannel.gen)
-let low_level = v(xchannel.xota.low_bias)
 let input_level = v(xchannel.vref)
 alter vcommon dc = $&common_level
 alter vgen dc = $&gen_level
-alter vlow dc = $&low_level
 alter vinputs dc = $&input_level
 
 * filtered loop, after FAST falls
@@ -171,7 +167,6 @@ if fast2_found > 0
 end
 
 * OUT against its final value over the 5 us after each fall of FAST
-linearize v(OUT)
 if fast_found > 0
   let window = (time ge fast_found)*(time le fast_found + 5u)
   let out_after_fast_mv = vecmax(abs(v(OUT) - $final)*window)*1e3

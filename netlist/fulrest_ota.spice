@@ -206,7 +206,7 @@ XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Cancel the input gate current
-Xcancel INM INP common GEN FAST pd kick low_bias cancel cancel VDD VSS fulrest_canceller
+Xcancel INM INP common GEN FAST pd cancel cancel VDD VSS fulrest_canceller
 
 * Estimate wire loads
 XCWINM INM VSS cparasitic c=150f
@@ -252,53 +252,44 @@ XCWLOW low_bias VSS cparasitic c=10f
 
 * Gate-current canceller
 * The amplifier ties DRIVE to CANCEL. They are separate ports so that a bench can break the loop between the hold capacitor and the cancelling gates.
-.subckt fulrest_canceller INM INP COMMON GEN FAST PD KICK LOW_BIAS DRIVE CANCEL VDD VSS
+.subckt fulrest_canceller INM INP COMMON GEN FAST PD DRIVE CANCEL VDD VSS
 
-* The pair's gate current (about 0.95 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
-* The replica is the pair's own 10/0.5u finger at the pair's bias, with its drain on its source so that no channel current flows.
+* Measure the pair's gate current
+* The pair's gate current (about 0.9 nA a side at ff_hot) would put OUT about 24 mV below VREF and move VREF through its filter, so a replica's gate current is measured and copied off both inputs.
+* The replica is the pair's own 10/0.5u finger, with its drain on its source so that no channel current flows.
 * Both of its edges then pass gate current, 1.6 (ff_hot) to 2.1 (ss_cold) times a finger of XM1, because the pair's drains sit 0.08 V above its gates at ff_hot and near them elsewhere.
-* The count therefore sits between the two fast corners, where the gate current is largest. 58 fingers leave about +0.08 nA at ff_hot and -0.06 nA at ff_cold, with mismatch inside 0.15 nA.
+* The count sits between the two fast corners, where the gate current is largest. 59 fingers leave about -0.02 nA at ff_hot and -0.04 nA at ff_cold, with mismatch inside 0.11 nA.
 XMREP replica_source replica replica_source replica_source sg13_lv_pmos w=590u l=0.5u ng=59
-* The replica sits on a filtered copy of the common node, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
+
+* Bias the replica
+* It sits on a filtered copy of the pair's common node while the block is on, because any fall of that node after FAST pushes the replica gate down through its capacitance, and only the nA gate current would pull it back.
 * 2 MOhm, 2 mV of drop at ff_hot
-XRREP common replica_source VSS rhigh w=0.5u l=616u
+XRREP replica_top replica_source VSS rhigh w=0.5u l=616u
+* opens in power-down, when the common node collapses
+XMREPSW replica_top PD COMMON VDD sg13_lv_pmos w=1u l=0.13u
 * 4 pF, about 8 us, so the resistor's own noise stays off the replica gate in the shaper's band
 XCREP replica_source VSS cap_cmim w=51.6u l=51.6u
-* bypass while FAST is high; a gate, because the node sits near 0.67 V at ss_cold
-XMREPBY common FAST replica_source VSS sg13_lv_nmos w=2u l=0.13u
-XMREPBYP common fast_n replica_source VDD sg13_lv_pmos w=2u l=0.13u
-* minimum inverter for the bypass PMOS
-XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* holds the replica gate at the reference in power-down and while the kick brings up the common node, which pushes the gate up through the replica's 1.5 pF
-XMREPCL replica pd GEN VSS sg13_lv_nmos w=0.5u l=0.5u
-XMREPCLK replica kick GEN VSS sg13_lv_nmos w=0.5u l=0.5u
+* bypass while FAST is high and the block is on; a gate, because the node sits near 0.67 V at ss_cold
+XMREPBY COMMON fast_on replica_source VSS sg13_lv_nmos w=2u l=0.13u
+XMREPBYP COMMON fast_off replica_source VDD sg13_lv_pmos w=2u l=0.13u
 
-* Fast sense amplifier
-* It drives the hold capacitor only while FAST is high and the block is on, so neither its noise nor GEN's reaches IN once the window ends, and the drive is held through a short power-down.
-XMSTAILSW sense_top fast_n VDD VDD sg13_lv_pmos w=4u l=0.13u
-* 5 uA on the weak-inversion line, so it saturates below the inputs at 1.08 V and 0 C
-XMSTAIL sense_tail low_bias sense_top VDD sg13_lv_pmos w=20u l=1u ng=2
-* 4 um2 of thin oxide, so its own gate current (about 10 pA at ff_hot) stays near 1 % of the replica's
-XMSA sense_diode replica sense_tail sense_tail sg13_lv_pmos w=4u l=1u
-XMSB sense_out GEN sense_tail sense_tail sg13_lv_pmos w=4u l=1u
-XMSC sense_diode sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
-XMSD sense_out sense_diode VSS VSS sg13_lv_nmos w=8u l=2u
-* thick oxide, because an lv switch would leak nA off the hold capacitor at ff_hot
-XMSENSESW sense_out fast_on drive VSS sg13_hv_nmos w=1u l=1u
-* FAST and PD_N
-XMONP1 on_mid fast_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMONP2 fast_on pd on_mid VDD sg13_lv_pmos w=0.5u l=0.13u
-XMONN1 fast_on fast_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMONN2 fast_on pd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Hold the replica's bias through power-down
+* In power-down a follower at the pair's current density holds the replica's source one pair VSG above GEN, so the loop keeps the drive at its final value and a wake-up starts with it settled.
+* 0.35 uA at ff_hot for the pair's 0.26 V of VSG there; the rhigh current falls to about 0.2 uA at tt and 0.1 uA at ss_cold, where the gate current is a quarter and a tenth
+XMFOL VSS GEN follower follower sg13_lv_pmos w=2u l=0.5u
+* 3.1 MOhm from VDD
+XRFOL VDD follower VSS rhigh w=0.5u l=945u
+* closes in power-down only
+XMFOLSW follower pd_n replica_source VDD sg13_lv_pmos w=1u l=0.13u
+* minimum inverter
+XMPDP pd_n PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMPDN pd_n PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* Hold the drive
-* 8 pF keeps the slow loop's crossover at a quarter of the replica gate's own pole, and the sense amplifier's output pole above its crossover.
+* Integrate the difference on the hold capacitor
+* A transconductor of a few nS charges 8 pF, so the loop crosses over far below the shaper's band. Its tail is the gate current of 8 replica fingers, so its gm follows the gate current as the replica gate's own conductance does, and the phase margin holds at every corner.
+* 8 pF keeps the crossover at a quarter of the replica gate's own pole.
 * The plus terminal is on VSS, because the model's 55 mOhm series resistor on this pA node left the operating point singular.
 XCHOLD VSS drive cap_cmim w=73u l=73u
-
-* Slow transconductor
-* Its tail is the gate current of 8 replica fingers, so its gm follows the gate current as the replica's own conductance does, and the phase margin holds at every corner.
 XMSLOWG replica_source slow_gate replica_source replica_source sg13_lv_pmos w=80u l=0.5u ng=8
 XMSLOWN slow_gate slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
 XMSLOWREF slow_bias slow_gate VSS VSS sg13_hv_nmos w=3u l=8u
@@ -310,6 +301,29 @@ XMSLOWB drive GEN slow_tail VDD sg13_lv_pmos w=0.6u l=32u
 XMSLOWC slow_diode slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
 XMSLOWE drive slow_diode VSS VSS sg13_hv_nmos w=3u l=8u
 
+* Raise the gain while FAST is high
+* Seven more tail units while FAST is high and the block is on, so the loop's crossover rises eightfold during the wake-up window and drops when FAST falls.
+* Their current is steered, not switched off, because a node that only pA devices hold left the operating point singular at ss_cold.
+XMFASTP fast_n FAST VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMFASTN fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMONP1 on_mid fast_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMONP2 fast_on PD on_mid VDD sg13_lv_pmos w=0.5u l=0.13u
+XMONN1 fast_on fast_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMONN2 fast_on PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMOFFP fast_off fast_on VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMOFFN fast_off fast_on VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSLOWTF1 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWTF2 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWTF3 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWTF4 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWTF5 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWTF6 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWTF7 tail_fast slow_bias VDD VDD sg13_lv_pmos w=1u l=4u
+XMSLOWSW slow_tail fast_off tail_fast VDD sg13_lv_pmos w=1u l=0.13u
+* thick oxide, so it steals none of the nA tail while FAST is high
+XMSLOWDUMP tail_fast fast_off VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* Copy the current
 * The sink and both copies are four equal 3/8u units each (96 um2, about 1.8 % of current mismatch at 1 nA in weak inversion), drawn as one common-centroid array.
 * sinks the replica's gate current and closes the loop; hv for its threshold, since an lv NMOS passes 10 nA at zero gate voltage at ff_hot
 XMSINK1 replica cancel VSS VSS sg13_hv_nmos w=3u l=8u
@@ -330,17 +344,18 @@ XMCREF4 INP cancel VSS VSS sg13_hv_nmos w=3u l=8u
 * Estimate wire loads
 XCWREPLICA replica VSS cparasitic c=10f
 XCWREPSOURCE replica_source VSS cparasitic c=10f
+XCWREPTOP replica_top VSS cparasitic c=2f
+XCWFOLLOWER follower VSS cparasitic c=5f
+XCWPDN pd_n VSS cparasitic c=2f
 XCWCANCEL cancel VSS cparasitic c=10f
 XCWDRIVE drive VSS cparasitic c=10f
-XCWSENSE sense_tail VSS cparasitic c=5f
 XCWFASTN fast_n VSS cparasitic c=5f
-XCWSENSED sense_diode VSS cparasitic c=5f
-XCWSENSETOP sense_top VSS cparasitic c=2f
-XCWSENSEOUT sense_out VSS cparasitic c=5f
 XCWSLOWBIAS slow_bias VSS cparasitic c=5f
 XCWSLOWGATE slow_gate VSS cparasitic c=5f
 XCWSLOWTAIL slow_tail VSS cparasitic c=5f
 XCWSLOWDIODE slow_diode VSS cparasitic c=5f
+XCWTAILFAST tail_fast VSS cparasitic c=5f
 XCWONMID on_mid VSS cparasitic c=1f
 XCWFASTON fast_on VSS cparasitic c=3f
+XCWFASTOFF fast_off VSS cparasitic c=2f
 .ends fulrest_canceller
