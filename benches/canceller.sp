@@ -150,20 +150,28 @@ let fast2_found = -1
 meas tran fast_found when v(FAST)=0.5 fall=1
 meas tran fast2_found when v(FAST)=0.5 fall=2
 
-* error current of the copies when FAST falls, and the error it leaves on Cf (1 pF) from RST to 2 us
+* error current of the copies when FAST falls, and the error that the drive at RST's fall and at 2 us leaves on Cf (1 pF)
 if fast_found > 0
   meas tran cancel_fast find v(xchannel.xota.cancel) at=$&fast_found
+  meas tran cancel_rst find v(xchannel.xota.cancel) at=$&rst_at
+  let end_at = enable_at + 2u
+  meas tran cancel_end find v(xchannel.xota.cancel) at=$&end_at
   let copy_error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_fast - $cancel_final)) - 1)
-  let error_2us_mv = copy_error_pa*1e-12*(enable_at + 2u - rst_at)/1p*1e3
+  let error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_rst - $cancel_final)) + exp($copy_slope*(cancel_end - $cancel_final)) - 2)/2
+  let error_2us_mv = error_pa*1e-12*(end_at - rst_at)/1p*1e3
   print copy_error_pa
   print error_2us_mv
 end
 if fast2_found > 0
-  meas tran cancel_fast2 find v(xchannel.xota.cancel) at=$&fast2_found
-  let copy_error2_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_fast2 - $cancel_final)) - 1)
-  let error2_2us_mv = copy_error2_pa*1e-12*(wake_at + 2u - rst2_at)/1p*1e3
-  print copy_error2_pa
-  print error2_2us_mv
+  meas tran cancel_fast find v(xchannel.xota.cancel) at=$&fast2_found
+  meas tran cancel_rst find v(xchannel.xota.cancel) at=$&rst2_at
+  let end_at = wake_at + 2u
+  meas tran cancel_end find v(xchannel.xota.cancel) at=$&end_at
+  let copy_error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_fast - $cancel_final)) - 1)
+  let error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_rst - $cancel_final)) + exp($copy_slope*(cancel_end - $cancel_final)) - 2)/2
+  let error_2us_mv = error_pa*1e-12*(end_at - rst2_at)/1p*1e3
+  print copy_error_pa
+  print error_2us_mv
 end
 
 * OUT against its final value over the 5 us after each fall of FAST
@@ -180,8 +188,8 @@ if fast_found > 0
 end
 if fast2_found > 0
   let window = (time ge fast2_found)*(time le fast2_found + 5u)
-  let out_after_fast2_mv = vecmax(abs(v(OUT) - $final)*window)*1e3
-  print out_after_fast2_mv
+  let out_after_fast_mv = vecmax(abs(v(OUT) - $final)*window)*1e3
+  print out_after_fast_mv
 end
 .endc
 .end

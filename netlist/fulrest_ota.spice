@@ -275,10 +275,10 @@ XMREPBYP COMMON fast_off replica_source VDD sg13_lv_pmos w=2u l=0.13u
 
 * Hold the replica's bias through power-down
 * In power-down a follower at the pair's current density holds the replica's source one pair VSG above GEN, so the loop keeps the drive at its final value and a wake-up starts with it settled.
-* 0.35 uA at ff_hot for the pair's 0.26 V of VSG there; the rhigh current falls to about 0.2 uA at tt and 0.1 uA at ss_cold, where the gate current is a quarter and a tenth
+* about 0.3 uA at ff_hot for the pair's 0.26 V of VSG there; the rhigh current falls to about 0.2 uA at tt and 0.1 uA at ss_cold, where the gate current is a quarter and a tenth
 XMFOL VSS GEN follower follower sg13_lv_pmos w=2u l=0.5u
-* 3.1 MOhm from VDD
-XRFOL VDD follower VSS rhigh w=0.5u l=945u
+* 3.4 MOhm from VDD, so that the drive that power-down leaves is within about 40 pA of the active one at ff_hot, ff_cold and tt
+XRFOL VDD follower VSS rhigh w=0.5u l=1040u
 * closes in power-down only
 XMFOLSW follower pd_n replica_source VDD sg13_lv_pmos w=1u l=0.13u
 * minimum inverter
