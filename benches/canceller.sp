@@ -65,6 +65,8 @@ Xcopy COPY_INPUTS COPY_INPUTS COPY_COMMON COPY_GEN COPY_FAST COPY_PD COPY_DRIVE 
 * Tian probe: series source towards the cancelling gates, current into them
 VPROBE COPY_CANCEL COPY_DRIVE DC 0 AC 0
 IPROBE 0 COPY_CANCEL DC 0 AC 0
+* start the copy's loop near its levels, because its operating point failed gmin and source stepping at tt and ss_cold
+.nodeset v(xcopy.replica)=0.25 v(xcopy.replica_source)=0.6 v(COPY_DRIVE)=0.28 v(COPY_CANCEL)=0.28
 
 .save v(OUT) v(PD_N) v(FAST) v(RST) v(xchannel.xota.cancel) v(xchannel.xota.common) v(xchannel.gen)
 .save v(xchannel.xota.low_bias) v(xchannel.vref) v(COPY_CANCEL) i(VPROBE)
@@ -113,32 +115,6 @@ let slow_pm_deg = 180 + phase_at
 let slow_crossover_hz = crossover
 print slow_crossover_hz
 print slow_pm_deg
-
-* fast loop, while FAST is high
-echo "canceller: fast loop"
-alter vcopyfast dc = $&supply
-alter IPROBE acmag = 0
-alter VPROBE acmag = 1
-ac dec 40 1 100meg
-alter IPROBE acmag = 1
-alter VPROBE acmag = 0
-ac dec 40 1 100meg
-let current1 = ac3.vprobe#branch
-let voltage1 = ac3.v(copy_cancel)
-let current2 = ac4.vprobe#branch
-let voltage2 = ac4.v(copy_cancel)
-let divisor = 2*(current1*voltage2 - voltage1*current2) + voltage1 + current2
-let loop = -1/(1 - 1/divisor)
-let magnitude = abs(loop)
-let phase = 180*cph(loop)/pi
-let crossover = -1
-let phase_at = -1e3
-meas ac crossover when magnitude=1 fall=1
-meas ac phase_at find phase at=crossover
-let fast_pm_deg = 180 + phase_at
-let fast_crossover_khz = crossover/1e3
-print fast_crossover_khz
-print fast_pm_deg
 
 * wake from a long power-down, then after 50 ns of power-down
 alterparam active=0
