@@ -58,15 +58,15 @@ Xhost IBIAS HOST_VDD 0 host_mirror
 * capacitor and the cancelling gates. The sources take their levels from the channel's operating point.
 VCOMMON COPY_COMMON 0 0
 VGEN COPY_GEN 0 0
-VLOW COPY_LOW 0 0
 VINPUTS COPY_INPUTS 0 0
 VCOPYFAST COPY_FAST 0 0
 VCOPYPD COPY_PD 0 0
-VCOPYKICK COPY_KICK 0 0
-Xcopy COPY_INPUTS COPY_INPUTS COPY_COMMON COPY_GEN COPY_FAST COPY_PD COPY_KICK COPY_LOW COPY_DRIVE COPY_CANCEL VDD 0 fulrest_canceller
+Xcopy COPY_INPUTS COPY_INPUTS COPY_COMMON COPY_GEN COPY_FAST COPY_PD COPY_DRIVE COPY_CANCEL VDD 0 fulrest_canceller
 * Tian probe: series source towards the cancelling gates, current into them
 VPROBE COPY_CANCEL COPY_DRIVE DC 0 AC 0
 IPROBE 0 COPY_CANCEL DC 0 AC 0
+* start the copy's loop near its levels, because its operating point failed gmin and source stepping at tt and ss_cold
+.nodeset v(xcopy.replica)=0.25 v(xcopy.replica_source)=0.6 v(COPY_DRIVE)=0.28 v(COPY_CANCEL)=0.28
 
 .save v(OUT) v(PD_N) v(FAST) v(RST) v(xchannel.xota.cancel) v(xchannel.xota.common) v(xchannel.gen)
 .save v(xchannel.xota.low_bias) v(xchannel.vref) v(COPY_CANCEL) i(VPROBE)
@@ -86,11 +86,9 @@ set copy_ua = "$&copy_ua"
 set copy_slope = "$&copy_slope"
 let common_level = v(xchannel.xota.common)
 let gen_level = v(xchannel.gen)
-let low_level = v(xchannel.xota.low_bias)
 let input_level = v(xchannel.vref)
 alter vcommon dc = $&common_level
 alter vgen dc = $&gen_level
-alter vlow dc = $&low_level
 alter vinputs dc = $&input_level
 
 * filtered loop, after FAST falls
@@ -118,32 +116,6 @@ let slow_crossover_hz = crossover
 print slow_crossover_hz
 print slow_pm_deg
 
-* fast loop, while FAST is high
-echo "canceller: fast loop"
-alter vcopyfast dc = $&supply
-alter IPROBE acmag = 0
-alter VPROBE acmag = 1
-ac dec 40 1 100meg
-alter IPROBE acmag = 1
-alter VPROBE acmag = 0
-ac dec 40 1 100meg
-let current1 = ac3.vprobe#branch
-let voltage1 = ac3.v(copy_cancel)
-let current2 = ac4.vprobe#branch
-let voltage2 = ac4.v(copy_cancel)
-let divisor = 2*(current1*voltage2 - voltage1*current2) + voltage1 + current2
-let loop = -1/(1 - 1/divisor)
-let magnitude = abs(loop)
-let phase = 180*cph(loop)/pi
-let crossover = -1
-let phase_at = -1e3
-meas ac crossover when magnitude=1 fall=1
-meas ac phase_at find phase at=crossover
-let fast_pm_deg = 180 + phase_at
-let fast_crossover_khz = crossover/1e3
-print fast_crossover_khz
-print fast_pm_deg
-
 * wake from a long power-down, then after 50 ns of power-down
 alterparam active=0
 reset
@@ -154,24 +126,31 @@ let fast2_found = -1
 meas tran fast_found when v(FAST)=0.5 fall=1
 meas tran fast2_found when v(FAST)=0.5 fall=2
 
-* error current of the copies when FAST falls, and the error it leaves on Cf (1 pF) from RST to 2 us
+* error current of the copies when FAST falls, and the error that the drive at RST's fall and at 2 us leaves on Cf (1 pF)
 if fast_found > 0
   meas tran cancel_fast find v(xchannel.xota.cancel) at=$&fast_found
+  meas tran cancel_rst find v(xchannel.xota.cancel) at=$&rst_at
+  let end_at = enable_at + 2u
+  meas tran cancel_end find v(xchannel.xota.cancel) at=$&end_at
   let copy_error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_fast - $cancel_final)) - 1)
-  let error_2us_mv = copy_error_pa*1e-12*(enable_at + 2u - rst_at)/1p*1e3
+  let error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_rst - $cancel_final)) + exp($copy_slope*(cancel_end - $cancel_final)) - 2)/2
+  let error_2us_mv = error_pa*1e-12*(end_at - rst_at)/1p*1e3
   print copy_error_pa
   print error_2us_mv
 end
 if fast2_found > 0
-  meas tran cancel_fast2 find v(xchannel.xota.cancel) at=$&fast2_found
-  let copy_error2_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_fast2 - $cancel_final)) - 1)
-  let error2_2us_mv = copy_error2_pa*1e-12*(wake_at + 2u - rst2_at)/1p*1e3
-  print copy_error2_pa
-  print error2_2us_mv
+  meas tran cancel_fast find v(xchannel.xota.cancel) at=$&fast2_found
+  meas tran cancel_rst find v(xchannel.xota.cancel) at=$&rst2_at
+  let end_at = wake_at + 2u
+  meas tran cancel_end find v(xchannel.xota.cancel) at=$&end_at
+  let copy_error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_fast - $cancel_final)) - 1)
+  let error_pa = $copy_ua*1e6*(exp($copy_slope*(cancel_rst - $cancel_final)) + exp($copy_slope*(cancel_end - $cancel_final)) - 2)/2
+  let error_2us_mv = error_pa*1e-12*(end_at - rst2_at)/1p*1e3
+  print copy_error_pa
+  print error_2us_mv
 end
 
 * OUT against its final value over the 5 us after each fall of FAST
-linearize v(OUT)
 if fast_found > 0
   let window = (time ge fast_found)*(time le fast_found + 5u)
   let out_after_fast_mv = vecmax(abs(v(OUT) - $final)*window)*1e3
@@ -185,8 +164,8 @@ if fast_found > 0
 end
 if fast2_found > 0
   let window = (time ge fast2_found)*(time le fast2_found + 5u)
-  let out_after_fast2_mv = vecmax(abs(v(OUT) - $final)*window)*1e3
-  print out_after_fast2_mv
+  let out_after_fast_mv = vecmax(abs(v(OUT) - $final)*window)*1e3
+  print out_after_fast_mv
 end
 .endc
 .end
