@@ -86,43 +86,43 @@ XM1 fold_left INM common common sg13_lv_pmos w=1000u l=0.5u ng=100
 XM2 fold_right INP common common sg13_lv_pmos w=1000u l=0.5u ng=100
 
 * Folding sinks
-* 15 units of the BIASN diode for 150 uA, 4u long so their gm and 1/f stay well below the pair
+* 15 units of the BIASN diode for 150 uA, 4u long so their gm and 1/f stay well below the pair; the line sets vdsat (195 mV at ss_cold, 258 mV at ff_hot), so the folding nodes set the margin: 16 mV at ss_hot, 21 mV at ff_hot, -4 mV at ff_hot 1.08 V
 XM5 fold_left sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
 * matches the left sink
 XM6 fold_right sink_gate VSS VSS sg13_lv_nmos w=75u l=4u ng=15
 
 * NMOS cascodes
-* 26.7 uA in weak inversion (gm/Id 20 to 26), vdsat 107 mV at ss_cold and 139 mV at ff_hot; 80 um2 keeps their flicker noise at a third of the mirror's
+* 24 uA in weak inversion (gm/Id 20 to 27), vdsat 106 mV at ss_cold and 138 mV at ff_hot, near its floor; 80 um2 keeps their flicker noise at a third of the mirror's
 XM7 mirror cascode_n fold_left VSS sg13_lv_nmos w=80u l=1u ng=8
-* matches the left cascode; 95 mV of margin at ss_cold, -12 mV at ff_hot (1.08 and 1.32 V)
+* matches the left cascode; 64 mV of margin at ss_hot, 3 mV at ff_hot and 6 mV at ff_hot 1.08 V
 XM8 gate_n cascode_n fold_right VSS sg13_lv_nmos w=80u l=1u ng=8
 
 * PMOS mirror with cascodes
-* 4 kOhm drops 0.1 V and sets most of the mirror noise
-XRT1 VDD top_left VSS rppd w=1u l=17u
+* 3 kOhm, 73 to 98 mV of drop; longer mirror devices make up the noise that a larger drop would cut
+XRT1 VDD top_left VSS rppd w=1u l=12.75u
 * matches the left resistor
-XRT2 VDD top_right VSS rppd w=1u l=17u
-* degenerated, and 1u long for its flicker noise at the same W/L; vdsat 125 mV at ss_cold and 155 mV at ff_hot
-XM9 casp_left mirror top_left VDD sg13_lv_pmos w=80u l=1u ng=8
-* matches the diode side; 14 mV of margin at ss_hot, -2 mV at ff_hot 1.08 V
-XM10 casp_right mirror top_right VDD sg13_lv_pmos w=80u l=1u ng=8
-* weak inversion (gm/Id 21 to 27), vdsat 103 mV at ss_cold and 134 mV at ff_hot
+XRT2 VDD top_right VSS rppd w=1u l=12.75u
+* gm/Id 14 to 19, vdsat 123 mV at ss_cold and 151 mV at ff_hot; 125 um2 holds the flicker noise that the smaller drop lets through
+XM9 casp_left mirror top_left VDD sg13_lv_pmos w=100u l=1.25u ng=10
+* matches the diode side; 8 mV of margin at ss_hot, 0 mV at ff_hot 1.08 V
+XM10 casp_right mirror top_right VDD sg13_lv_pmos w=100u l=1.25u ng=10
+* weak inversion (gm/Id 21 to 28), vdsat 103 mV at ss_cold and 133 mV at ff_hot
 XM11 mirror cascode_p casp_left VDD sg13_lv_pmos w=200u l=0.5u ng=20
-* matches the left cascode; -2 mV of margin at ff_hot, -5 mV at ff_hot 1.08 V
+* matches the left cascode; 5 mV of margin at ff_hot, 2 mV at ff_hot 1.08 V
 XM12 gate_p cascode_p casp_right VDD sg13_lv_pmos w=200u l=0.5u ng=20
 
 * Class-AB control
-* The bulk of XM15 and of its replica XMABP2 is tied to the source, in a well of its own, so the body effect does not add to the PMOS stack, which has about 0.15 V left at ss_cold.
-* half the branch current, twice the PMOS stack diode, weak inversion; 33 mV of margin at ss_cold
+* The bulk of XM15 and of its replica XMABP2 is tied to the source, in a well of its own, so the body effect does not add to the PMOS stack, which has about 0.18 V left at ss_cold.
+* half the branch current, weak inversion, vdsat 107 mV at ss_cold; 7 mV of margin there
 XM15 gate_n classab_p gate_p gate_p sg13_lv_pmos w=80u l=0.5u ng=8
-* half the branch current, twice the NMOS stack diode, weak inversion like XM15; 31 mV of margin at ss_cold
+* the other half, weak inversion like XM15; 6 mV of margin at ss_cold
 XM16 gate_p classab_n gate_n VSS sg13_lv_nmos w=20u l=0.5u ng=2
 
 * Output stage
-* 3.5u fingers, 1u long: the gate sits 0.39 V below VDD at ff_hot 1.08 V for the mirror and its cascode, and the output gates leave XM15 and XM16 0.14 V at ss_cold
-XMPO OUT gate_p VDD VDD sg13_lv_pmos w=70u l=1u ng=20
-* 1u fingers so that the stack replica is one of them; vdsat 236 mV at ff_hot, 18 mV of margin with OUT at 0.254 V
-XMNO OUT gate_n VSS VSS sg13_lv_nmos w=11u l=1u ng=11
+* 30 fingers of 3.5u: the gate sits 0.36 V below VDD at ff_hot 1.08 V, 0 and 2 mV of margin for XM10 and XM12, and the output gates leave XM15 and XM16 6 mV at ss_cold
+XMPO OUT gate_p VDD VDD sg13_lv_pmos w=105u l=1u ng=30
+* 0.35u long for its higher threshold: gate_n sits 0.39 V up at ff_hot 1.08 V with vdsat 205 mV, 31 mV of margin with OUT at 0.236 V, so XM6 and XM8 get the rest
+XMNO OUT gate_n VSS VSS sg13_lv_nmos w=5.5u l=0.35u ng=5
 
 * Compensation
 * 6 pF on each output gate, 12 pF in all for about 30 MHz at ss 85 C
@@ -135,54 +135,56 @@ XCCN comp_n gate_n cap_cmim w=63.2u l=63.2u
 XRZN OUT comp_n VSS rppd w=1u l=15u
 
 * Class-AB bias stacks
-* The NMOS stack leaves its source about 0.15 V at 1.08 V and 0 C, less than the 0.23 V that a source on the tail line needs, so it hangs from a weak-inversion PMOS line of its own (low_bias).
-* Every replica is built from the fingers of the device that it copies, so the output carries ten to eleven times the stack current, 49.4 uA at tt, 32.8 uA at ss_cold and 69.6 uA at ff_hot.
+* The NMOS stack leaves its source about 0.2 V at 1.08 V and 0 C, less than the 0.23 V that a source on the tail line needs, so it hangs from a weak-inversion PMOS line of its own (low_bias).
+* Every replica is built from fingers of the device that it copies. The output carries 51 uA at tt, 32 uA at ss_cold (-36 %) and 70 uA at ff_hot (+38 %), because the stack currents themselves move by about -18 % and +15 %.
 * half a unit of the BIASN diode for 5 uA
 XMLOWS low_bias sink_gate VSS VSS sg13_lv_nmos w=2.5u l=4u
 * weak inversion, so its copies saturate at about 0.12 V
 XMLOWD low_bias low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-* copy of the diode for 5 uA
-XMABNS classab_n low_bias VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-* one finger of XM16
-XMABN2 classab_n classab_n abn_mid VSS sg13_lv_nmos w=10u l=0.5u
+* four fingers of the diode for 10 uA, the current of one XMNO finger
+XMABNS classab_n low_bias VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+* two fingers of XM16
+XMABN2 classab_n classab_n abn_mid VSS sg13_lv_nmos w=20u l=0.5u ng=2
 * one finger of XMNO
-XMABN1 abn_mid abn_mid VSS VSS sg13_lv_nmos w=1u l=1u
-* two fingers of XMPO
-XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=7u l=1u ng=2
+XMABN1 abn_drain abn_mid VSS VSS sg13_lv_nmos w=1.1u l=0.35u
+* Cascode the replica from the NMOS cascode line, so that its drain sits at the folding-node level (0.25 to 0.3 V) like the drain of XMNO on OUT, and not at its own gate voltage (0.52 V at ss_cold), which a 0.35u channel would feel.
+XMABNC abn_mid cascode_n abn_drain VSS sg13_lv_nmos w=30u l=1u ng=3
+* three fingers of XMPO
+XMABP1 abp_mid abp_mid VDD VDD sg13_lv_pmos w=10.5u l=1u ng=3
 * four fingers of XM15, bulk on the source like XM15
 XMABP2 classab_p classab_p abp_mid abp_mid sg13_lv_pmos w=40u l=0.5u ng=4
-* weak inversion and 4u long, so it holds its current from 0.15 V (ss_cold, 20 mV of margin) to 0.64 V (ff_hot) of drain voltage
-XMABPS classab_p stack_bias VSS VSS sg13_lv_nmos w=10u l=4u
+* weak inversion and 8u long, so it holds its current from 0.18 V (ss_cold, 41 mV of margin) to 0.67 V (ff_hot) of drain voltage
+XMABPS classab_p stack_bias VSS VSS sg13_lv_nmos w=20u l=8u ng=2
 * half a unit of the BIASP diode for 5 uA
 XMSTS stack_bias tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
 * diode for the PMOS stack sink, the same device
-XMSTACK stack_bias stack_bias VSS VSS sg13_lv_nmos w=10u l=4u
+XMSTACK stack_bias stack_bias VSS VSS sg13_lv_nmos w=20u l=8u ng=2
 
 * NMOS cascode bias
-* half a unit of the BIASP diode for 5 uA
-XMCNS cascode_diode tail_gate VDD VDD sg13_lv_pmos w=3.2u l=2u
-* one finger of XM8 at about its current density, so the folding nodes sit one XRCN drop above VSS
-XMCN cascode_diode cascode_diode cn_foot VSS sg13_lv_nmos w=10u l=1u
-* folding nodes at 0.245 V (ss_cold), 0.254 V (tt) and 0.268 V (ff_hot), rising with the sheet resistance at the slow corners where the sinks need more
-XRCN cn_foot VSS VSS rppd w=0.5u l=89u
-* 4 MOhm into 4 pF, about 16 us; the cascode gates pass 0.02 nA at ff_hot, 0.1 mV across it
-XRFCN cascode_diode cascode_n VSS rhigh w=0.5u l=1236u
-* bypass while settling, short so the 5 uA diode charges the line within the window
+* a whole unit of the BIASP diode for 10 uA, so the line charges quickly after a wake
+XMCNS cascode_diode tail_gate VDD VDD sg13_lv_pmos w=6.4u l=2u
+* three fingers of XM8 at about its current density, so the folding nodes sit one XRCN drop above VSS
+XMCN cascode_diode cascode_diode cn_foot VSS sg13_lv_nmos w=30u l=1u ng=3
+* folding nodes at 0.262 V (ss_cold), 0.274 V (tt), 0.279 V (ff_hot) and 0.249 V (ff_hot 1.08 V), which splits what gate_n leaves at ff_hot between XM6 and XM8
+XRCN cn_foot VSS VSS rppd w=0.5u l=51u
+* 32 MOhm into 4 pF, about 130 us, which holds the line's own noise near 13 e- at ff_hot; the cascode gates pass 0.04 nA at ff_hot, 1.3 mV across it
+XRFCN cascode_diode cascode_n VSS rhigh w=0.5u l=9888u
+* bypass while settling; the diode settles the line through about 30 kOhm (XMCN and XRCN), 6 mV short of its level at ss_cold when FAST falls
 XMBYCN cascode_diode FAST cascode_n VSS sg13_lv_nmos w=10u l=0.13u
 * filter capacitor
 XCFCN cascode_n VSS cap_cmim w=51.6u l=51.6u
 
 * PMOS cascode bias
-* The divider puts the cascode sources about halfway between VDD and a replica of gate_p, less the mirror resistors' drop, so XM10 and XM12 share what the output gate leaves at every corner.
+* The divider puts the cascode sources 44 % of the way from VDD to a replica of gate_p, so XM10 and XM12 share what the output gate leaves, and the share follows the gate over the corners.
 * half a unit of the BIASN diode for 5 uA
 XMCPS cascode_p sink_gate VSS VSS sg13_lv_nmos w=2.5u l=4u
-* two fingers of XMPO, 6.5 uA at tt against 5 uA a pair in XMPO
-XMCPO cascp_gate cascp_gate VDD VDD sg13_lv_pmos w=7u l=1u ng=2
-* sinks the replica and the divider, 13.8 uA at tt
+* three fingers of XMPO, 6.8 uA at tt against 5.1 uA for three fingers in XMPO
+XMCPO cascp_gate cascp_gate VDD VDD sg13_lv_pmos w=10.5u l=1u ng=3
+* sinks the replica and the divider, 13.9 uA at tt
 XMCPG cascp_gate sink_gate VSS VSS sg13_lv_nmos w=6u l=4u
-* equal halves
-XRCPA VDD cascp_mid VSS rppd w=0.5u l=49u
-XRCPB cascp_mid cascp_gate VSS rppd w=0.5u l=49u
+* 43 to 55: the top 44 % goes to XRT and XM10, the rest to XM12, which balances their margins at ff_hot 1.08 V
+XRCPA VDD cascp_mid VSS rppd w=0.5u l=43u
+XRCPB cascp_mid cascp_gate VSS rppd w=0.5u l=55u
 * four fingers of XM12 at its current density (1.2 uA a finger at tt)
 XMCP cascode_p cascode_p cascp_mid VDD sg13_lv_pmos w=40u l=0.5u ng=4
 
@@ -203,6 +205,9 @@ XMOFFSINK sink_gate pd VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XMOFFGN gate_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFCD cascode_diode pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFABN classab_n pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+* the NMOS replica's inner nodes, which its cascode leaves floating when the cascode line is low
+XMOFFABM abn_mid pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
+XMOFFABD abn_drain pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 XMOFFST stack_bias pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
 * Cancel the input gate current
@@ -247,6 +252,7 @@ XCWABPMID abp_mid VSS cparasitic c=5f
 XCWABNMID abn_mid VSS cparasitic c=5f
 XCWSTACK stack_bias VSS cparasitic c=5f
 XCWLOW low_bias VSS cparasitic c=10f
+XCWABNDRAIN abn_drain VSS cparasitic c=5f
 
 .ends fulrest_ota
 
@@ -333,7 +339,6 @@ XCWREPSOURCE replica_source VSS cparasitic c=10f
 XCWCANCEL cancel VSS cparasitic c=10f
 XCWDRIVE drive VSS cparasitic c=10f
 XCWSENSE sense_tail VSS cparasitic c=5f
-XCWFASTN fast_n VSS cparasitic c=5f
 XCWSENSED sense_diode VSS cparasitic c=5f
 XCWSENSETOP sense_top VSS cparasitic c=2f
 XCWSENSEOUT sense_out VSS cparasitic c=5f

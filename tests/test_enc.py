@@ -172,6 +172,7 @@ def test_unmatched_devices_go_to_the_last_group():
     ("n.xchannel.xota.xrcpb.nr1", "filtered bias lines"),
     ("n.xchannel.xota.xmcpo.nsg13_lv_pmos", "filtered bias lines"),
     ("n.xchannel.xota.xmcpg.nsg13_lv_nmos", "filtered bias lines"),
+    ("n.xchannel.xota.xmabnc.nsg13_lv_nmos", "output stage"),
     ("rsupply", REST),
 ])
 def test_netlist_devices_fall_in_their_groups(device, group):
