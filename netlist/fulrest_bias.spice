@@ -58,6 +58,16 @@ XMNIN ngate ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=16
 XMNBP biasp_sw ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=16
 * series switch, stacked on the sink to cut its leakage at ff 85 C, four times the old width for the same 30 mV drop
 XMBPSW BIASP en biasp_sw VSS sg13_lv_nmos w=8u l=0.5u ng=2
+* Triple the line currents while FAST is high
+* The amplifier switches in three times its line diodes for the same window, so the lines keep their levels and settle four times faster before FAST falls.
+* 48 units of the BIASP sink for 120 uA, stacked on two switches so that it leaks nothing in power-down
+XMNBPF biasp_fast ngate VSS VSS sg13_lv_nmos w=24u l=4u ng=48
+XMBPFEN biasp_fast_en en biasp_fast VSS sg13_lv_nmos w=24u l=0.5u ng=6
+XMBPFSW BIASP fast_on biasp_fast_en VSS sg13_lv_nmos w=24u l=0.5u ng=6
+* 48 units of the BIASN source for 120 uA, with its own power-down switch
+XMPBNF biasn_fast pgate_filter VDD VDD sg13_lv_pmos w=67.2u l=1.4u ng=48
+XMBNFEN biasn_fast_en pd biasn_fast VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XMBNFSW BIASN fast_n biasn_fast_en VDD sg13_lv_pmos w=24u l=0.13u ng=4
 * pulls the NMOS gate line to VSS in power-down
 XMNDN ngate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
@@ -192,5 +202,9 @@ XCWPD pd VSS cparasitic c=3f
 XCWEN en VSS cparasitic c=5f
 XCWFAST_N fast_n VSS cparasitic c=2f
 XCWFAST_ON fast_on VSS cparasitic c=2f
+XCWBIASPFAST biasp_fast VSS cparasitic c=10f
+XCWBIASPFASTEN biasp_fast_en VSS cparasitic c=5f
+XCWBIASNFAST biasn_fast VSS cparasitic c=10f
+XCWBIASNFASTEN biasn_fast_en VSS cparasitic c=5f
 
 .ends fulrest_bias

@@ -49,6 +49,14 @@ XMBN1 BIASN sink_gate VSS VSS sg13_lv_nmos w=15u l=4u ng=3
 * one unit as the diode, BIASN rises 2.5 mV at ff_hot
 XMBN2 BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
+* Add line diodes while FAST is high
+* Twelve more units of each diode take the bias block's extra 120 uA at the same density, so the bypassed lines settle with about 0.07 us instead of 0.28 us and are within about 1 mV when FAST falls.
+* A residue on the tail line moves the common node after RST falls, and the pair's 5 pF of gate capacitance then puts that charge on Cf.
+XMBPF bpf_drain BIASP VDD VDD sg13_lv_pmos w=76.8u l=2u ng=12
+XMBPFSW BIASP FAST bpf_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XMBNF bnf_drain BIASN VSS VSS sg13_lv_nmos w=60u l=4u ng=12
+XMBNFSW BIASN FAST bnf_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
+
 * Filter the tail and sink gate lines
 * The sequencer's FAST bypasses them in power-down and for 24 clock cycles after wake, so the window is the same at every corner.
 * The kick's residue still leaves the lines up to 8.5 mV off their final levels when FAST falls (tail +5.7 mV at ss_hot, -8.5 mV at ff_hot after 50 ns of power-down).
@@ -254,6 +262,8 @@ XCWABPMID abp_mid VSS cparasitic c=5f
 XCWABNMID abn_mid VSS cparasitic c=5f
 XCWSTACK stack_bias VSS cparasitic c=5f
 XCWLOW low_bias VSS cparasitic c=10f
+XCWBPFDRAIN bpf_drain VSS cparasitic c=5f
+XCWBNFDRAIN bnf_drain VSS cparasitic c=5f
 XCWABNDRAIN abn_drain VSS cparasitic c=5f
 
 .ends fulrest_ota

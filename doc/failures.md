@@ -126,3 +126,14 @@ At ss_cold the amplifier's common node fell 0.27 V about 0.25 µs after a re-ena
 ## A missing window read as met
 
 A first version of the reworked wake bench printed `wake_us = -1` for a window that the transient did not show, and signoff judged −1 as met against a maximum of 2 µs. The bench now measures OUT at the window's end, so a window outside the transient fails its measure and the run is voided.
+## Canceller drive far from its final value when FAST fell
+
+The first cut of the two-mode canceller ran a 5 µA sense amplifier into an 8 pF hold capacitor while FAST was high, and clamped the replica gate to GEN in power-down and during the kick. In the canceller bench at ff_hot the copies' current was 616 pA short of its final value when FAST fell after a long power-down, and 834 pA short after 50 ns of power-down (drive 0.159 V and 0.093 V against about 0.20 V). In power-down the clamped replica gave the loop no error to hold the drive with, and the loop's crossover of about 22 kHz could not recover the drive within the 0.9 µs left of the window. After the short power-down the common node fell by 0.17 V while the tail settled, the replica gate followed it through its 3 pF, and the sense amplifier's 70 µS ran the hold capacitor 80 mV low before FAST fell. The sense amplifier is gone. One transconductor of a few nS charges the hold capacitor in both modes, with eight times its tail while FAST is high, and it keeps running in power-down, where a follower at the pair's current density holds the replica's source. The copies are now within 40 pA of their final current when FAST falls at every corner, and the error they leave at 2 µs is at most 0.03 mV (canceller bench, five corners, schematic).
+
+## Operating point singular at ss_cold with the canceller's fast-mode switch
+
+The first version of the eightfold gain switched seven extra units of the pA mirror that feeds the transconductor's tail. With the switch open, its node was held only by pA devices, and the active operating point at ss_cold failed dynamic gmin, true gmin and source stepping. The transient operating point that followed left the amplifier off, and the op bench printed −230 mV of headroom. The extra units are now PMOS copies of the tail whose current is steered into the tail or into VSS by two switches, so that every node has an on device in both modes. The copy of the canceller in the canceller bench still needs node sets near its levels, without which its operating point failed at tt and ss_cold.
+
+## Bias lines left unsettled when FAST fell
+
+With the tail and sink lines on 84 pF behind 2 MΩ and split 3:1 between filtered and plain diode units, the wake bench missed at the top code after the 50 ns power-down: 29.6 µs at ff_hot and 48.1 µs at ss_cold (schematic), where OUT rose to about +5 mV above the reference channel over 40 µs. An old-lines copy of the same circuit met the row at both corners (0.90 µs at ss_cold). When FAST fell, the tail line was still about 10 mV from its level and the NMOS cascode line 64 mV, because the bypassed diodes settle 84 pF with about 0.28 µs and the kick leaves the lines well past their level. The lines then settled with 40 to 55 µs. Zero-volt sources in series with the pair's gate and the copies showed what reached IN: not the gate current (68 pA against 66 pA in the reference channel) but up to 0.66 nA of displacement current through the pair's 5 pF of gate capacitance, while the common node crept after the tail current. The feedback returns that charge only through Rf, so OUT moved by Rf times it. DC sensitivities were negligible (10 mV on any line moved OUT by less than 20 µV), which is why the operating points never showed it. While FAST is high the bias block now sends three times the line currents and the amplifier switches in three times the diode units, so the lines keep their levels and settle about four times faster.
