@@ -50,11 +50,11 @@ XMBN1 BIASN sink_gate VSS VSS sg13_lv_nmos w=15u l=4u ng=3
 XMBN2 BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 
 * Add line diodes while FAST is high
-* Twelve more units of each diode take the bias block's extra 120 uA at the same density, so the bypassed lines settle with about 0.07 us instead of 0.28 us and are within about 1 mV when FAST falls.
+* Six more units of each diode take the bias block's extra 60 uA at the same density, so the bypassed lines settle with about 0.11 us instead of 0.28 us and are within about 1 mV when FAST falls.
 * A residue on the tail line moves the common node after RST falls, and the pair's 5 pF of gate capacitance then puts that charge on Cf.
-XMBPF bpf_drain BIASP VDD VDD sg13_lv_pmos w=76.8u l=2u ng=12
+XMBPF bpf_drain BIASP VDD VDD sg13_lv_pmos w=38.4u l=2u ng=6
 XMBPFSW BIASP FAST bpf_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
-XMBNF bnf_drain BIASN VSS VSS sg13_lv_nmos w=60u l=4u ng=12
+XMBNF bnf_drain BIASN VSS VSS sg13_lv_nmos w=30u l=4u ng=6
 XMBNFSW BIASN FAST bnf_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
 * Filter the tail and sink gate lines

@@ -136,4 +136,4 @@ The first version of the eightfold gain switched seven extra units of the pA mir
 
 ## Bias lines left unsettled when FAST fell
 
-With the tail and sink lines on 84 pF behind 2 MΩ and split 3:1 between filtered and plain diode units, the wake bench missed at the top code after the 50 ns power-down: 29.6 µs at ff_hot and 48.1 µs at ss_cold (schematic), where OUT rose to about +5 mV above the reference channel over 40 µs. An old-lines copy of the same circuit met the row at both corners (0.90 µs at ss_cold). When FAST fell, the tail line was still about 10 mV from its level and the NMOS cascode line 64 mV, because the bypassed diodes settle 84 pF with about 0.28 µs and the kick leaves the lines well past their level. The lines then settled with 40 to 55 µs. Zero-volt sources in series with the pair's gate and the copies showed what reached IN: not the gate current (68 pA against 66 pA in the reference channel) but up to 0.66 nA of displacement current through the pair's 5 pF of gate capacitance, while the common node crept after the tail current. The feedback returns that charge only through Rf, so OUT moved by Rf times it. DC sensitivities were negligible (10 mV on any line moved OUT by less than 20 µV), which is why the operating points never showed it. While FAST is high the bias block now sends three times the line currents and the amplifier switches in three times the diode units, so the lines keep their levels and settle about four times faster.
+With the tail and sink lines on 84 pF behind 2 MΩ and split 3:1 between filtered and plain diode units, the wake bench missed at the top code after the 50 ns power-down: 29.6 µs at ff_hot and 48.1 µs at ss_cold (schematic), where OUT rose to about +5 mV above the reference channel over 40 µs. An old-lines copy of the same circuit met the row at both corners (0.90 µs at ss_cold). When FAST fell, the tail line was still about 10 mV from its level and the NMOS cascode line 64 mV, because the bypassed diodes settle 84 pF with about 0.28 µs and the kick leaves the lines well past their level. The lines then settled with 40 to 55 µs. Zero-volt sources in series with the pair's gate and the copies showed what reached IN: not the gate current (68 pA against 66 pA in the reference channel) but up to 0.66 nA of displacement current through the pair's 5 pF of gate capacitance, while the common node crept after the tail current. The feedback returns that charge only through Rf, so OUT moved by Rf times it. DC sensitivities were negligible (10 mV on any line moved OUT by less than 20 µV), which is why the operating points never showed it. While FAST is high the bias block now sends one and a half times the line currents and the amplifier switches in as many more diode units, so the lines keep their levels and settle about two and a half times faster. Three times the current settled them faster still, but its mirror gates slowed the bias input line and left VREF 1.2 to 2.0 mV off when FAST fell (wake bench at ss_cold and ff_hot); with half of it and the power-down kick capacitor on that line enlarged to 3.5 pF, the wake bench met its row at both corners with VREF within 0.82 mV.
