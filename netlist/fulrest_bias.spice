@@ -45,7 +45,7 @@ XMBYPGP pgate fast_n pgate_filter VDD sg13_lv_pmos w=2u l=0.13u
 XCPG pgate_filter VDD cap_cmim w=36.5u l=36.5u
 * The falling power-down line pulls the filtered line down by about 0.54 VDD at wake, because the 5 uA input alone would take 0.5 us to slew it.
 * The line needs 0.53 (ff_hot) to 0.63 V (ss_cold), and the diode settles the rest within 0.1 mV before FAST falls.
-* 3.5 pF, sized with the extra 24 units of gate that FAST-time line current hangs on the line
+* 3.5 pF, for the gates of the 24 units that add to the line current while FAST is high
 XCKPG pgate_filter pd cap_cmim w=48u l=48u
 
 * Mirror the bias outputs
