@@ -18,11 +18,11 @@ GROUPS = (
     ("tail", r"\.xota\.xmtail\."),
     ("folding sinks", r"\.xota\.xm[56]\."),
     ("PMOS mirror and cascodes", r"\.xota\.x(m9|m1[0-2]|m[78]|rt[12])\."),
-    ("filtered bias lines", r"\.xota\.x(rf(tail|sink|cn)|c(tail|sink)\d*|cfcn|mby(tail|sink|cn)|mb[pn]\d*|mb[pn]f(sw)?|mc(ns|n|ps|p|po|pg)|rc(n|pa|pb)|[mr]k(tail|sink))\."),
+    ("filtered bias lines", r"\.xota\.x(rf(tail|sink|cn)|c(tail|sink)\d*|cfcn|mby(tail|sink|cn)|mb[pn]\d*|mb[pn]f(sw)?|mbns(en|sw)?|mc(ns|n|ps|p|po|pg)|rc(n|pa|pb)|[mr]k(tail|sink))\."),
     ("gate-current canceller", r"\.xota\.xcancel\."),
     ("bypass gates, reset and IN", r"\.xfbnet\..*\.nsg13_(lv|hv)_[np]mos$"),
     ("VREF generator and filter", r"\.xbias\.x(rgen|mpgen|mgen|mpset|mnset|rset\d+|msetsw|msetdn|mnf|mout|rf\d+|cf\d+|mby[np]|rk[tb]\d+)\."),
-    ("bias mirrors", r"\.xbias\.x(mpin\d*|rpg|cpg|ckpg|mbypg[np]|msw[np]\d*|mpup|mpbn|mpfd|mnin|mnbp|mbpsw|mndn|mnbpf|mpbnf|mb[pn]f(en|sw))\."),
+    ("bias mirrors", r"\.xbias\.x(mpin\d*|rpg|cpg|ckpg|mbypg[np]|msw[np]\d*|mpup|mpbn|mpfd|mnin|mnbp|mbpsw|mndn|mnbpf|mbpf(en|sw))\."),
     ("host bias mirror", r"^n\.xhost\."),
     ("output stage", r"\.xota\.x(mpo|mno|m1[56]|mab\w+|mlow[sd]|msts|mstack|rz[pn]|cc[pn])\."),
 )

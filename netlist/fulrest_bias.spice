@@ -45,8 +45,7 @@ XMBYPGP pgate fast_n pgate_filter VDD sg13_lv_pmos w=2u l=0.13u
 XCPG pgate_filter VDD cap_cmim w=36.5u l=36.5u
 * The falling power-down line pulls the filtered line down by about 0.54 VDD at wake, because the 5 uA input alone would take 0.5 us to slew it.
 * The line needs 0.53 (ff_hot) to 0.63 V (ss_cold), and the diode settles the rest within 0.1 mV before FAST falls.
-* 3.5 pF, for the gates of the 24 units that add to the line current while FAST is high
-XCKPG pgate_filter pd cap_cmim w=48u l=48u
+XCKPG pgate_filter pd cap_cmim w=44u l=44u
 
 * Mirror the bias outputs
 * 16 units for 40 uA, so the line diode settles 84 pF within the window
@@ -59,16 +58,13 @@ XMNIN ngate ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=16
 XMNBP biasp_sw ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=16
 * series switch, stacked on the sink to cut its leakage at ff 85 C, four times the old width for the same 30 mV drop
 XMBPSW BIASP en biasp_sw VSS sg13_lv_nmos w=8u l=0.5u ng=2
-* Add to the line currents while FAST is high
+* Add to the BIASP current while FAST is high
 * The amplifier switches in one and a half times its line diodes for the same window, so the lines keep their levels and settle two and a half times faster before FAST falls.
 * 24 units of the BIASP sink for 60 uA, stacked on two switches so that it leaks nothing in power-down
 XMNBPF biasp_fast ngate VSS VSS sg13_lv_nmos w=12u l=4u ng=24
 XMBPFEN biasp_fast_en en biasp_fast VSS sg13_lv_nmos w=24u l=0.5u ng=6
 XMBPFSW BIASP fast_on biasp_fast_en VSS sg13_lv_nmos w=24u l=0.5u ng=6
-* 24 units of the BIASN source for 60 uA, with its own power-down switch
-XMPBNF biasn_fast pgate_filter VDD VDD sg13_lv_pmos w=33.6u l=1.4u ng=24
-XMBNFEN biasn_fast_en pd biasn_fast VDD sg13_lv_pmos w=24u l=0.13u ng=4
-XMBNFSW BIASN fast_n biasn_fast_en VDD sg13_lv_pmos w=24u l=0.13u ng=4
+
 * pulls the NMOS gate line to VSS in power-down
 XMNDN ngate pd VSS VSS sg13_lv_nmos w=0.5u l=0.18u
 
@@ -205,7 +201,5 @@ XCWFAST_N fast_n VSS cparasitic c=2f
 XCWFAST_ON fast_on VSS cparasitic c=2f
 XCWBIASPFAST biasp_fast VSS cparasitic c=10f
 XCWBIASPFASTEN biasp_fast_en VSS cparasitic c=5f
-XCWBIASNFAST biasn_fast VSS cparasitic c=10f
-XCWBIASNFASTEN biasn_fast_en VSS cparasitic c=5f
 
 .ends fulrest_bias

@@ -55,6 +55,10 @@ XMBN2 BIASN BIASN VSS VSS sg13_lv_nmos w=5u l=4u
 XMBPF bpf_drain BIASP VDD VDD sg13_lv_pmos w=38.4u l=2u ng=6
 XMBPFSW BIASP FAST bpf_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XMBNF bnf_drain BIASN VSS VSS sg13_lv_nmos w=30u l=4u ng=6
+* Six units of the tail source the extra 60 uA into BIASN. They hang on the 84 pF tail line rather than on the bias block's input line, whose gates set VREF's error when FAST falls.
+XMBNS bns_drain BIASP VDD VDD sg13_lv_pmos w=38.4u l=2u ng=6
+XMBNSEN bns_switch PD_N bns_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XMBNSSW BIASN FAST bns_switch VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XMBNFSW BIASN FAST bnf_drain VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
 * Filter the tail and sink gate lines
@@ -264,6 +268,8 @@ XCWSTACK stack_bias VSS cparasitic c=5f
 XCWLOW low_bias VSS cparasitic c=10f
 XCWBPFDRAIN bpf_drain VSS cparasitic c=5f
 XCWBNFDRAIN bnf_drain VSS cparasitic c=5f
+XCWBNSDRAIN bns_drain VSS cparasitic c=5f
+XCWBNSSWITCH bns_switch VSS cparasitic c=5f
 XCWABNDRAIN abn_drain VSS cparasitic c=5f
 
 .ends fulrest_ota

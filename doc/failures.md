@@ -136,4 +136,16 @@ The first version of the eightfold gain switched seven extra units of the pA mir
 
 ## Bias lines left unsettled when FAST fell
 
-With the tail and sink lines on 84 pF behind 2 MΩ and split 3:1 between filtered and plain diode units, the wake bench missed at the top code after the 50 ns power-down: 29.6 µs at ff_hot and 48.1 µs at ss_cold (schematic), where OUT rose to about +5 mV above the reference channel over 40 µs. An old-lines copy of the same circuit met the row at both corners (0.90 µs at ss_cold). When FAST fell, the tail line was still about 10 mV from its level and the NMOS cascode line 64 mV, because the bypassed diodes settle 84 pF with about 0.28 µs and the kick leaves the lines well past their level. The lines then settled with 40 to 55 µs. Zero-volt sources in series with the pair's gate and the copies showed what reached IN: not the gate current (68 pA against 66 pA in the reference channel) but up to 0.66 nA of displacement current through the pair's 5 pF of gate capacitance, while the common node crept after the tail current. The feedback returns that charge only through Rf, so OUT moved by Rf times it. DC sensitivities were negligible (10 mV on any line moved OUT by less than 20 µV), which is why the operating points never showed it. While FAST is high the bias block now sends one and a half times the line currents and the amplifier switches in as many more diode units, so the lines keep their levels and settle about two and a half times faster. Three times the current settled them faster still, but its mirror gates slowed the bias input line and left VREF 1.2 to 2.0 mV off when FAST fell (wake bench at ss_cold and ff_hot); with half of it and the power-down kick capacitor on that line enlarged to 3.5 pF, the wake bench met its row at both corners with VREF within 0.82 mV.
+With the tail and sink lines on 84 pF behind 2 MΩ and split 3:1 between filtered and plain diode units, the wake bench missed at the top code after the 50 ns power-down: 29.6 µs at ff_hot and 48.1 µs at ss_cold (schematic), where OUT rose to about +5 mV above the reference channel over 40 µs. An old-lines copy of the same circuit met the row at both corners (0.90 µs at ss_cold). When FAST fell, the tail line was still about 10 mV from its level and the NMOS cascode line 64 mV, because the bypassed diodes settle 84 pF with about 0.28 µs and the kick leaves the lines well past their level. The lines then settled with 40 to 55 µs. Zero-volt sources in series with the pair's gate and the copies showed what reached IN: not the gate current (68 pA against 66 pA in the reference channel) but up to 0.66 nA of displacement current through the pair's 5 pF of gate capacitance, while the common node crept after the tail current. The feedback returns that charge only through Rf, so OUT moved by Rf times it. DC sensitivities were negligible (10 mV on any line moved OUT by less than 20 µV), which is why the operating points never showed it. While FAST is high the bias block now sinks one and a half times the BIASP current, six units of the tail source as much into BIASN, and the amplifier switches in as many more diode units, so the lines keep their levels and settle about two and a half times faster. A first version took the extra BIASN current from 48 units on the bias block's input line and three times the current in all. It settled the lines faster still, but those gates slowed the input line, which also sets GEN, and left VREF 1.1 to 2.0 mV off when FAST fell (wake bench at ss_cold, ss_hot and ff_hot). The extra BIASN current now hangs on the 84 pF tail line, where six more gates make no difference.
+
+## Amplifier stack out of saturation at the corners
+
+The operating-point bench gives vds − vdsat of every signal-path device at the nominal code. Three attempts to give each at least 30 mV at the five corners are recorded here (`signoff sim signoff/fulrest.toml op` at each corner, schematic, each on the tree of its day with the canceller and bias lines then in it).
+
+| Attempt | tt | ss_hot | ff_hot | ss_cold | ff_cold | iq_out at ss_cold, tt, ff_hot |
+|---|---|---|---|---|---|---|
+| 1. Cascode biases that follow replicas of the output gates, replicas built from the fingers they copy, XM15 in a well of its own | 45.8 mV (XM8) | 7.4 mV (XM6) | −11.6 mV (XM8) | 26.2 mV (XM16) | 36.5 mV (XM8) | 34.1, 52.6, 72.0 µA |
+| 2. Attempt 1 with a shorter XMNO of 5 fingers, XMPO of 30 fingers, a cascoded NMOS stack replica, 3 kΩ mirror resistors with 100/1.25 µm devices, a 43:55 cascode divider | 47.7 mV (XM10) | 7.7 mV (XM10) | 3.2 mV (XM8) | 6.0 mV (XM16) | 59.8 mV (XM12) | 32.4, 50.7, 70.3 µA |
+| 3. Attempt 2 with the folding sinks and every sink-line device twice as wide at the same length | 30.2 mV | −13.5 mV (XM10) | −0.8 mV (XM8) | 15.6 mV (XM15) | 50.0 mV | 29.9, 46.9, 64.6 µA |
+
+Attempt 2 is kept. The stack does not close at 1.08 V because the output pair's thresholds move by about 295 mV from ss_cold to ff_hot. At ss_cold XM15 and XM16 need VDD − vsg(XMPO) − vgs(XMNO) of about 137 mV. At ff_hot XM6, XM8 and XMNO share what gate_n leaves above the sink line's 253 mV of overdrive and the cascode's weak-inversion floor of 138 mV. About 50 to 80 mV are then left for six margins. Wider sinks (attempt 3) lower the overdrive but move the squeeze to the PMOS mirror through the cascode bias. Closing it needs a different output stage or a higher baseline. The class-AB current stays about ±36 % around its tt value in all three, because the stack currents move by −18 % and +15 % with their copies' drain voltages. Both rows stay open in `signoff/pending`.
