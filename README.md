@@ -109,7 +109,7 @@ The thick-oxide gates of the RANGE1 sections and their charge dummies hang their
 
 ## Wake-up
 
-EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, the NMOS half of every bypass gate of the ladder is closed, and the canceller's replica gate and sink are held, so that a power-down of any length restarts the same window. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
+EN high starts the bias at once. The sequencer counts 20 MHz clock edges after EN rises. It holds FAST high for about 1.2 µs (24 cycles) and RST for about 1.3 µs (26 cycles), and raises READY after about 1.8 µs (36 cycles). Its clock then stops at the kit's latch-based clock gate. While FAST is high, the VREF filter resistor and the amplifier's filtered bias lines are bypassed, the line diodes carry one and a half times their current in as many more units, the NMOS half of every bypass gate of the ladder is closed, and the canceller's loop runs with eight times its gain, so that a power-down of any length restarts the same window. The lines must be within about 1 mV of their levels when FAST falls: a tail line that still moves afterwards drags the common node, and the pair's 5 pF of gate capacitance puts that charge on Cf. In power-down a keeper holds VREF, OUT and, through the closed reset switch, IN and the whole ladder near 0.25 V, so no RC line has to charge at wake-up.
 
 The wake bench judges the baseline against a reference channel in the same deck, which is active and out of reset from the start. It prints VREF's error at every fall of FAST and OUT's error when READY rises, and a wake-up whose crossing or window the transient does not show voids the run instead of reading as 0. Over mismatch the reference channel draws a sample of its own, so the short wake bench (`benches/wake_short.sp`) takes each die's final value from an operating point of the same sample and then runs 5.2 µs of wake-up at the top code, about 5 s a sample. The project row `wake_mismatch` runs it over 8 samples at ff_cold, and `doc/wake_mismatch.md` records both fast corners.
 
@@ -141,7 +141,13 @@ The planted fault `tests/faults/ready_one_edge_late.patch` makes READY rise one 
 
 ## Gate-current cancellation
 
-The input devices pass about 1 nA of gate current a side at ff_hot. A replica made of the pair's own 10/0.5 µm finger, 58 fingers with the drain on the source, sits on a filtered copy of the pair's common node. A sense amplifier with small thin-oxide inputs holds the replica's gate at the unfiltered reference through a thick-oxide NMOS sink, and two equal copies of the sink draw the same current out of IN and out of VREF's filter. The sink and each copy are four units of 6/4 µm, placed so that they can be drawn common-centroid.
+The input devices pass about 0.9 nA of gate current a side at ff_hot. A replica made of the pair's own 10/0.5 µm finger, 59 fingers with the drain on the source, sits on a copy of the pair's common node filtered by 2 MΩ and 4 pF, which FAST bypasses. A sink of four thick-oxide 3/8 µm units takes the replica's gate current, and two equal copies of the sink draw the same current out of IN and out of VREF's filter. The sink and the copies are drawn as one common-centroid array.
+
+The replica's gate integrates the difference between its gate current and the sink's. A transconductor of a few nS compares the replica's gate with GEN and charges an 8 pF hold capacitor that drives the sink and the copies. Its tail is the gate current of eight more replica fingers, so its gain follows the gate current as the replica gate's own pole does. The loop therefore crosses over far below the shaper's band, at 6 Hz at ss_cold and 230 Hz at ff_hot, and nothing of the loop's bias reaches IN in the band. While FAST is high and the block is on, seven more tail units raise its gain eightfold.
+
+The loop keeps running in power-down. There the common node collapses, so a follower at the pair's current density (2/0.5 µm from 3.4 MΩ of rhigh, about 0.3 µA at ff_hot) holds the replica's source one pair VSG above GEN. The drive is then close to its final value at every wake-up, and the window only trims it. The canceller bench (`benches/canceller.sp`) breaks the loop at the hold capacitor in a copy of the canceller on the channel's own levels for the AC run, and runs two wake-ups at the top code, the second after 50 ns of power-down. It prints the copies' error current when FAST falls, the error that the drive leaves on Cf from RST's fall to 2 µs (row `canceller_error`, ±0.3 mV), OUT over the 5 µs after FAST falls, and the phase margin of the loop after FAST falls (row `canceller_margin`, 60° or more).
+
+CANCELLER_TABLE
 
 A replica finger passes 1.6 (ff_hot) to 2.1 (ss_cold) times the gate current of a finger of the pair, because both of its edges sit at the gate-source voltage while the pair's drain edge sits near the folding node. The finger count therefore sits between ff_hot and ff_cold, where the gate current is largest. The leak bench prints the net current into IN at the bottom, nominal and top codes and the current into VREF's filter, and the project row `input_current_mismatch` runs it over 8 samples at ff_hot and ff_cold.
 
