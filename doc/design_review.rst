@@ -359,3 +359,115 @@ every row judged at every corner also runs there.
        mismatch wake-up at ff_cold, where 7 of 8 dies missed before the
        repairs.
      - ``input_current_mismatch``, ``wake_mismatch``
+
+Review of the whole-range repairs
+---------------------------------
+
+The circuit that signed off at five corners was then measured away from the
+corner where each row is judged: the operating point of every device, the
+noise breakdown and the wake-up at every corner, and the waveforms of the
+canceller. The cases below are the faults that this showed, with the change
+made and the run that covers each. The figures come from the sign-off run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ENC was 503.5 e- at ff_hot and 458.2 e- at ff_cold (limit 450 at
+       ss_hot only). The copies on IN carry the pair's gate current, ten times
+       larger at ff_hot, so the noise of the sense amplifier, its tail line
+       and GEN reached IN through them across the shaper's band.
+     - serious
+     - The canceller has no sense amplifier. One transconductor of a few nS
+       charges an 8 pF hold capacitor, so its loop crosses over at 6 to
+       230 Hz. The tail and sink lines sit on 84 pF behind 2 MOhm with their
+       diodes split 3:1, the mirror gate line and the NMOS cascode line are
+       filtered, and the VREF filter is 13.6 MOhm into 96 pF. In the sign-off
+       run of commit 230bdec the ENC is 344.4 to 434.5 e- over the five
+       corners, the canceller gives 33.1 e- at ss_hot and 105.8 e- at ff_hot
+       (105.6 e- of it the copy's own shot noise), the filtered bias lines at
+       most 20.3 e-, and the VREF generator, bias mirrors and host mirror at
+       most 24.5 e- together.
+     - ``enc_corners`` at the five corners, with the enc bench's breakdown
+   * - The ENC had no room for mismatch or for the drawn input: with 300 fF
+       on INM, 2 of 4 samples at ss_hot exceeded 450 e-.
+     - serious
+     - INM carries 150 fF of estimated wiring until the amplifier is drawn.
+       Over 8 samples at ss_hot, each at its own code, the ENC is 427.4 to
+       429.1 e- in the sign-off run of commit 230bdec.
+     - ``enc_mismatch``, 8 samples at ss_hot, each die at its own code
+   * - XM12 sat 108 mV and XM8 30 mV into triode at ff_hot, XM9 and XM10 5 to
+       12 mV at ss_hot, and XM15 and XM16 8 to 12 mV at ss_cold.
+     - serious
+     - An operating-point bench prints vds - vdsat of every signal-path
+       device and the smallest one. The PMOS cascode gate follows a replica
+       of the output PMOS gate through a divider, the NMOS cascode sets the
+       folding nodes from a replica of the output NMOS, and the mirror's
+       degeneration gave way to longer devices. The smallest margin is
+       2.2 mV (XM8) at ff_hot, 6.0 mV (XM16) at ss_cold
+       and 7.9 mV (XM10) at ss_hot in the sign-off run of commit 230bdec, so
+       the row stays open with three recorded attempts.
+     - ``headroom`` at the five corners (open, see ``signoff/pending``)
+   * - The class-AB output current ran from 29.8 uA at ss_cold to 86.4 uA at
+       ff_hot, set by replicas of unlike devices.
+     - serious
+     - Every stack replica is built from fingers of the device it copies, and
+       the NMOS replica is cascoded at OUT's level. The current runs from
+       32.4 uA at ss_cold to 71.6 uA at ff_hot in the sign-off run of commit
+       230bdec, just outside 33.0 to 68.5 uA, and the row stays open with
+       three recorded attempts.
+     - ``classab_iq`` at the five corners (open, see ``signoff/pending``)
+   * - XMTAIL passed 2.46 nA of gate current into 5 MOhm at ff_hot, about
+       9 mV on the tail line, and the sense amplifier's mirror load sat 3 to
+       10 mV from triode.
+     - minor
+     - Three of the four units of each line diode hang on the filtered line,
+       so the line moves by a quarter of its resistor's drop: 0.95 mV on the
+       tail line and 0.93 mV on the sink line at ff_hot. The sense amplifier
+       is gone, and the transconductor's devices keep 77 mV or more.
+     - op bench, the resistors' reasons in the netlist
+   * - The ENC budget's terms added up to 450.2 e- at ff_hot and 438.4 e- at
+       ss_hot before mismatch and wiring.
+     - serious
+     - The budget now has a column for each corner with lines for the INM
+       wiring and mismatch, about 430 e- at ss_hot and 444 e- at ff_hot.
+       The sign-off run of commit 230bdec gives 425.3 e- at ss_hot and
+       434.5 e- at ff_hot with the 150 fF, and at most 429.1 e- over mismatch
+       at ss_hot.
+     - enc bench at ss_hot and ff_hot, README's ENC tables
+   * - Sizing alone cannot give every stack device 30 mV: at ss_cold the
+       output gates leave about 97 mV across XM15 and XM16, and wider output
+       devices push XM12 and XM8 further into triode at ff_hot.
+     - serious
+     - The cascode biases follow replicas of the output gates. Three attempts
+       are recorded in ``doc/failures.md``. With the output pair's threshold
+       spread of about 295 mV from ss_cold to ff_hot, about 50 to 80 mV are
+       left for six margins at 1.08 V, so the row needs another output stage
+       or a higher baseline.
+     - ``headroom`` (open)
+   * - A fast mode that had to settle the current exactly could not at
+       ss_cold, where the loop settles with about 45 us.
+     - minor
+     - The loop runs through power-down, with the replica's source held by a
+       follower at the pair's current density, so the drive is near its final
+       value at every wake-up and the window only trims it. The canceller
+       bench prints the error that the drive leaves on Cf from RST's fall to
+       2 us: within 0.026 mV at every corner in the sign-off run of commit
+       230bdec, with the copies' error current at FAST's fall at +31 pA at
+       ff_hot and -20 pA at ss_cold.
+     - ``canceller_error`` at the five corners, both wake-ups
+   * - A low-pass inside the integrating loop would leave about 3 degrees of
+       margin and ring near 2 kHz.
+     - serious
+     - The loop's gain drops instead: the transconductor's tail is the gate
+       current of eight replica fingers, so its crossover stays at a quarter
+       of the replica gate's own pole. The margin is 64.0 degrees at ff_hot
+       (230 Hz) to 84.4 degrees at ss_cold (5.7 Hz) in the sign-off run of
+       commit 230bdec.
+     - ``canceller_margin`` at the five corners, from an AC run with the loop
+       broken at the hold capacitor

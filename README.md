@@ -24,34 +24,50 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-`.ci/run` on a clean clone of commit 4cbe1d4 on 2026-12-24 met every binding row at the five corners and printed SIGNOFF PASS for both configurations, in 14 min 50 s on 8 cores. Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes, and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC of 440.8 e- at ss_hot meets the limit of 450 e- but misses the stretch goal of 350 e-, which stays in `signoff/pending`.
+The figures in this README and in the datasheet come from one sign-off run of commit 230bdec on 2026-12-24: `signoff run signoff/fulrest.toml -j 8` took 18 min 49 s on 8 cores and ended in SIGNOFF OPEN, and `signoff run signoff/fulrest_fbnet.toml` on the same commit ended in SIGNOFF PASS. Every row of the specification was met at every corner that it names. Two of the project's own rows were missed and stand in `signoff/pending`: `headroom` (2.2 mV at ff_hot against at least 30 mV) and `classab_iq` (71.6 µA at ff_hot against at most 68.5 µA). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes (150 fF on INM), and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC is at most 434.5 e- over the five corners (ff_hot) and 429.1 e- over 8 mismatch samples at ss_hot. The stretch goal of 350 e- is missed and stays in `signoff/pending`.
 
 ## ENC by device group
 
 The enc bench prints the ENC of each device group ahead of `enc_e`, and says whether the ladder was extracted. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them.
 
-The figures below come from the enc bench of the sign-off run of commit 4cbe1d4, at ss_hot on the extracted ladder, at the code that the trim procedure chose (RANGE 0 TRIM 13). The column before it is the sign-off run of commit 223a732, before the repairs of the bypass gates, the canceller and the VREF generator.
+The figures below come from the enc bench of the sign-off run of commit 230bdec (rows `enc`, `enc_corners` and `enc_mismatch`), from `.noise` on the transistors of the amplifier and the bias network and on the extracted ladder, at the code that the trim procedure chose at each corner: RANGE 0 TRIM 13 at ss_hot and RANGE 2 TRIM 14 at ff_hot. The architecture's budget, with 150 fF on INM and mismatch, is about 430 e- at ss_hot and 444 e- at ff_hot.
 
-| Group | 223a732 (e-) | 4cbe1d4 (e-) |
+| Group | ss_hot (e-) | ff_hot (e-) |
 |---|---|---|
-| feedback ladder | 305.5 | 300.7 |
-| input pair | 252.2 | 244.7 |
-| tail | 43.3 | 43.8 |
-| folding sinks | 119.8 | 116.3 |
-| PMOS mirror and cascodes | 69.4 | 67.7 |
-| filtered bias lines | 68.9 | 70.0 |
-| gate-current canceller | 46.6 | 56.7 |
-| bypass gates, reset and IN | 57.0 | 80.1 |
-| VREF generator and filter | 35.8 | 46.0 |
-| bias mirrors | 27.4 | 57.1 |
-| host bias mirror (fixture) | 10.7 | 50.8 |
-| output stage | 17.2 | 16.1 |
-| the rest | 2.0 | 2.0 |
-| circuit, from the sources | 436.6 | 439.4 |
+| feedback ladder | 300.8 | 321.4 |
+| input pair | 248.5 | 238.7 |
+| tail | 39.5 | 42.9 |
+| folding sinks | 116.5 | 98.2 |
+| PMOS mirror and cascodes | 64.3 | 58.1 |
+| filtered bias lines | 10.8 | 20.3 |
+| gate-current canceller | 33.1 | 105.8 |
+| bypass gates, reset and IN | 80.4 | 11.5 |
+| VREF generator and filter | 15.0 | 20.8 |
+| bias mirrors | 4.9 | 12.6 |
+| host bias mirror (fixture) | 2.0 | 3.2 |
+| output stage | 18.3 | 12.8 |
+| the rest | 0.7 | 0.9 |
+| circuit, from the sources | 424.0 | 433.2 |
 | detector leakage shot noise | 34.0 | 34.0 |
-| enc_e | 437.9 | 440.8 |
+| enc_e | 425.3 | 434.5 |
 
-The repairs cost 2.9 e- in all. At this code the four RANGE1 gates are on, and at 2.5 µm in place of 16 µm each has about six times the on-resistance, so their channel noise gives 27 to 49 e- each and the group of the bypass gates rises by 23 e-. The VREF generator's set branch copies the IBIAS mirror, so the noise of the host's mirror and of the bias input diode (XMPIN, 51.1 e-) grows, and the set branch's own PMOS gives 28.5 e-. The canceller's 56.7 e- comes mostly from its sense inputs (25.5 and 25.2 e-), its mirror load (17.3 and 16.1 e-) and the four units of the copy on IN (16.9 e- each).
+Over the five corners the same run gives 361.0 e- at tt, 344.4 e- at ss_cold and 356.9 e- at ff_cold. Over 8 fixed-seed mismatch samples at ss_hot, each trimmed to its own code, it gives 427.4 to 429.1 e-. The filtered bias lines give at most 20.3 e- and the VREF generator, bias mirrors and host mirror together at most 24.5 e- (ff_hot) at any corner.
+
+At ff_hot the pair's gate current is about ten times that at ss_hot, and the copy of the canceller that draws it out of IN carries its shot noise: the copy's four units give 52.8 e- each, 105.6 e- of the canceller's 105.8 e- (16.5 e- each at ss_hot), read source by source from the same run's `.noise` vectors. The loop that drives them crosses over far below the shaper's band, so its transconductor, hold capacitor and replica give less than 1 e- each. At ss_hot the trim chooses RANGE 0, whose four thick-oxide RANGE1 gates are on, and their channel noise gives most of the 80.4 e- of the bypass gates. At ff_hot the trim chooses RANGE 2, where those gates are off.
+
+## Operating point
+
+The op bench (`benches/op.sp`) runs the channel at the nominal code, active and out of reset, and prints vds − vdsat of every signal-path device of the amplifier, the smallest of them (`headroom_mv`, row `headroom`, at least 30 mV), the output devices' quiescent current (`iq_out_ua`, row `classab_iq`, within 35 % of its tt value) and the supply current. From the sign-off run of commit 230bdec, on the schematics:
+
+| Corner | Smallest vds − vdsat | Output quiescent current | Supply current |
+|---|---|---|---|
+| tt (1.2 V, 27 C) | 47.8 mV (XM10) | 50.8 µA | 605.6 µA |
+| ss_hot (1.08 V, 85 C) | 7.9 mV (XM10) | 37.7 µA | 551.4 µA |
+| ff_hot (1.32 V, 85 C) | 2.2 mV (XM8) | 71.6 µA | 668.5 µA |
+| ss_cold (1.08 V, 0 C) | 6.0 mV (XM16) | 32.4 µA | 537.4 µA |
+| ff_cold (1.32 V, 0 C) | 59.8 mV (XM12) | 68.7 µA | 667.6 µA |
+
+The supply power at ff_hot is 0.882 mW (668.5 µA at 1.32 V); the `active_power` row judges tt, where it is 0.724 mW. Both op rows are missed and stand in `signoff/pending`, with the three attempts recorded in `doc/failures.md`: the output pair's thresholds move by about 295 mV from ss_cold to ff_hot, which leaves too little of 1.08 V for six margins of 30 mV in this output stage.
 
 ## Blocks
 
@@ -94,7 +110,7 @@ The 79 rhigh units stand side by side as straight strips, with two dummy strips 
 
 Check the block alone with `signoff run signoff/fulrest_fbnet.toml`, which runs the kit's DRC deck, LVS, capacitance extraction, the ladder noise row on the extracted netlist and the planted layout fault. `signoff extract signoff/fulrest_fbnet.toml fulrest_fbnet` takes a few seconds and is the quick check of LVS. `signoff/fulrest.toml` names the layout, so every bench of the whole circuit simulates the extracted feedback network, while the amplifier and the bias network are still simulated from their schematics. The schematic of the feedback network therefore carries no wire-load estimates.
 
-Figures from `signoff run signoff/fulrest_fbnet.toml` in the same `.ci/run` (verdict SIGNOFF PASS):
+Figures from `signoff run signoff/fulrest_fbnet.toml` on commit 230bdec (verdict SIGNOFF PASS):
 
 | Figure | Value |
 |---|---|
@@ -147,7 +163,17 @@ The replica's gate integrates the difference between its gate current and the si
 
 The loop keeps running in power-down. There the common node collapses, so a follower at the pair's current density (2/0.5 µm from 3.4 MΩ of rhigh, about 0.3 µA at ff_hot) holds the replica's source one pair VSG above GEN. The drive is then close to its final value at every wake-up, and the window only trims it. The canceller bench (`benches/canceller.sp`) breaks the loop at the hold capacitor in a copy of the canceller on the channel's own levels for the AC run, and runs two wake-ups at the top code, the second after 50 ns of power-down. It prints the copies' error current when FAST falls, the error that the drive leaves on Cf from RST's fall to 2 µs (row `canceller_error`, ±0.3 mV), OUT over the 5 µs after FAST falls, and the phase margin of the loop after FAST falls (row `canceller_margin`, 60° or more).
 
-CANCELLER_TABLE
+From the canceller bench of the sign-off run of commit 230bdec, at the top code, after a long power-down (first wake-up) and then after 50 ns of power-down (second wake-up):
+
+| Figure | ff_hot | ss_cold |
+|---|---|---|
+| Error current of the copies when FAST falls, first and second wake-up (the drive's distance from its final value) | +31.2 pA, +29.2 pA | −20.1 pA, −20.1 pA |
+| Error that the drive leaves on Cf from RST's fall to 2 µs (`canceller_error`) | +0.022 mV, +0.020 mV | −0.014 mV, −0.014 mV |
+| OUT against its final value 1, 2, 3, 4 and 5 µs after FAST falls | +0.26, +0.70, +0.86, +0.88, +0.86 mV | −3.10, −2.80, −2.55, −2.35, −2.21 mV |
+| Largest distance of OUT from its final value over those 5 µs, first and second wake-up | 1.33 mV, 1.26 mV | 3.73 mV, 3.35 mV |
+| Crossover and phase margin of the loop after FAST falls, AC run (`canceller_margin`) | 230 Hz, 64.0° | 5.7 Hz, 84.4° |
+
+The phase margin is 77.5° at tt, 71.5° at ss_hot and 71.6° at ff_cold. The error on Cf is within ±0.026 mV at every corner. OUT's slow return after FAST falls is not the canceller's: at the top code the detector's 100 pA leaves about 2.8 mV across Rf of 27.9 MΩ, which the reset clears and which returns with Rf·Cf, and the switch charges add to it. The wake-up's own error budget is kept apart from the canceller's.
 
 A replica finger passes 1.6 (ff_hot) to 2.1 (ss_cold) times the gate current of a finger of the pair, because both of its edges sit at the gate-source voltage while the pair's drain edge sits near the folding node. The finger count therefore sits between ff_hot and ff_cold, where the gate current is largest. The leak bench prints the net current into IN at the bottom, nominal and top codes and the current into VREF's filter, and the project row `input_current_mismatch` runs it over 8 samples at ff_hot and ff_cold.
 

@@ -37,53 +37,62 @@ The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant d
 
 ## Performance
 
-The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml` as `.ci/run` ran it on a clean clone of commit 4cbe1d4 on 2026-12-24 (verdict SIGNOFF PASS, 14 min 50 s on 8 cores). The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads, and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the resistor and capacitor corners that follow the transistors.
+The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml -j 8` on commit 230bdec on 2026-12-24 (verdict SIGNOFF OPEN, 18 min 49 s on 8 cores; the two rows missed are the project's own and stand in `signoff/pending`). The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads (150 fF on INM), and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the resistor and capacitor corners that follow the transistors.
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
-| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.163 µs (ss_hot, 1.08 V), 9.883 µs at least | extracted ladder |
-| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.937 µs (sample 1), 9.961 µs at most | extracted ladder |
-| enc, CR-RC 1 µs, 4 pF | 450 e- | 440.8 e- (ss_hot) | `.noise` on the extracted ladder |
-| inl over a 0.7 V step | 1 % | 0.010 % (ss_cold) | extracted ladder |
-| rise, 10 to 90 % | 200 ns | 154.9 ns (ss_hot) | extracted ladder |
-| wake, EN to within 5 mV of final | 2 µs | 1.158 µs (ff_cold) | extracted ladder |
-| pd_current, CLK running | 3 µA | 2.22 µA (ff_hot) | extracted ladder |
-| active_power | 0.8 mW | 0.594 mW (tt) | extracted ladder |
-| function_typ, charge gain | 0.95 to 1.05 mV/fC | 0.997 mV/fC (tt) | extracted ladder |
-| function, charge gain | 0.85 to 1.15 mV/fC | 1.104 mV/fC (ff_cold), 0.907 mV/fC at least | extracted ladder |
-| stability, 0.5 to 4 pF | at least 50° | 70.4° (ff_hot, 4 pF) | extracted ladder |
-| startup, baseline after wake-up | 0.1 to 0.5 V | 0.245 V (ff_cold), 0.263 V at most | extracted ladder |
-| model_decay, model against transistors | 3 % | 0.049 % (ff_cold) | model and extracted ladder |
+| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.166 µs (ss_hot, 1.08 V), 9.885 µs at least | extracted ladder |
+| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.913 µs (sample 1), 9.966 µs at most | extracted ladder |
+| enc, CR-RC 1 µs, 4 pF | 450 e- | 425.3 e- (ss_hot) | `.noise` on the extracted ladder |
+| inl over a 0.7 V step | 1 % | 0.015 % (ss_cold) | extracted ladder |
+| rise, 10 to 90 % | 200 ns | 147.0 ns (ss_hot) | extracted ladder |
+| wake, EN to within 5 mV of final | 2 µs | 0.955 µs (ss_hot) | extracted ladder |
+| pd_current, CLK running | 3 µA | 2.66 µA (ff_hot) | extracted ladder |
+| active_power | 0.8 mW | 0.724 mW (tt) | extracted ladder |
+| function_typ, charge gain | 0.95 to 1.05 mV/fC | 0.996 mV/fC (tt) | extracted ladder |
+| function, charge gain | 0.85 to 1.15 mV/fC | 1.105 mV/fC (ff_cold), 0.906 mV/fC at least | extracted ladder |
+| stability, 0.5 to 4 pF | at least 50° | 60.9° (ff_hot, 4 pF) | extracted ladder |
+| startup, baseline after wake-up | 0.1 to 0.5 V | 0.244 V (ff_cold), 0.260 V at most | extracted ladder |
+| model_decay, model against transistors | 3 % | 0.592 % (ff_hot) | model and extracted ladder |
 | logic_checks | at least 20 | 39 | RTL in Icarus |
 | logic_failures | 0 | 0 | RTL in Icarus |
 | logic_reset_unknown | 0 | 0 | RTL in Icarus |
 | flow_setup_slack, 5 % derate | at least 0 ns | 38.62 ns | stock flow, slow and fast Liberty |
 | flow_hold_slack, 5 % derate | at least 0 ns | 0.107 ns | stock flow, slow and fast Liberty |
 | flow_route_violations | 0 | 0 | stock flow |
-| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.52 % (ss_cold) | extracted ladder |
-| input_current into IN, bottom, nominal and top codes | ±0.15 nA | +0.055 nA (ff_hot), −0.050 nA at least | extracted ladder |
-| input_current_mismatch, 8 samples at ff_hot and ff_cold, three codes | ±0.15 nA | −0.113 nA (ff_cold, sample 1), +0.107 nA at most | extracted ladder |
-| rise_cold, 10 to 90 % | 200 ns | 142.1 ns (ss_cold) | extracted ladder |
-| vref_at_fast, VREF error at every fall of FAST | ±1 mV | +0.222 mV (ff_cold) | extracted ladder |
-| wake_mismatch, 8 samples at ff_cold, top code | 2 µs | 1.210 µs (sample 1) | extracted ladder |
-| model_trim, production trim on the model | 9.7 to 10.3 µs | 9.854 µs (ss_hot), 10.072 µs at most | model |
+| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.54 % (ss_cold) | extracted ladder |
+| input_current into IN, bottom, nominal and top codes | ±0.15 nA | −0.029 nA (ff_cold), +0.012 nA at most | extracted ladder |
+| input_current_mismatch, 8 samples at ff_hot and ff_cold, three codes | ±0.15 nA | +0.069 nA (ff_hot, sample 4), −0.067 nA at least | extracted ladder |
+| rise_cold, 10 to 90 % | 200 ns | 130.8 ns (ss_cold) | extracted ladder |
+| vref_at_fast, VREF error at every fall of FAST | ±1 mV | −0.826 mV (ss_hot), +0.559 mV at most | extracted ladder |
+| wake_mismatch, 8 samples at ff_cold, top code | 2 µs | 0.478 µs (sample 2) | extracted ladder |
+| model_trim, production trim on the model | 9.7 to 10.3 µs | 9.854 µs (ss_hot), 10.075 µs at most | model |
+| enc_corners, CR-RC 1 µs, 4 pF, trimmed code | 450 e- | 434.5 e- (ff_hot), 344.4 e- at least | `.noise` on the extracted ladder |
+| enc_mismatch, 8 samples at ss_hot, each at its own code | 450 e- | 429.1 e- (sample 7), 427.4 e- at least | `.noise` on the extracted ladder |
+| headroom, smallest vds − vdsat of the amplifier's signal path | at least 30 mV | 2.2 mV (ff_hot, XM8), missed | extracted ladder |
+| classab_iq, output quiescent current within 35 % of 50.7 µA at tt | 33.0 to 68.5 µA | 71.6 µA (ff_hot), 32.4 µA (ss_cold), missed | extracted ladder |
+| canceller_error, drive's error on Cf from RST's fall to 2 µs | ±0.3 mV | −0.026 mV (ff_cold), +0.022 mV at most | extracted ladder |
+| canceller_margin, loop after FAST falls | at least 60° | 64.0° (ff_hot) | extracted ladder |
 | ladder_noise, against the closed form (stretch) | 15 % | 1.67 % (tt) | extracted ladder |
-| enc_stretch (stretch) | 350 e- | 440.8 e- (ss_hot), missed | `.noise` on the extracted ladder |
+| enc_stretch (stretch) | 350 e- | 425.3 e- (ss_hot), missed | `.noise` on the extracted ladder |
 
-The rows from decay_large_pulse to model_trim are the project's own. The untrimmed decay constant spans 6.58 to 13.82 µs over the corners at 27 C, and the trimmed one drifts by −13.9 % to +7.2 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
+The rows from decay_large_pulse to canceller_margin are the project's own. The untrimmed decay constant spans 6.58 to 13.82 µs over the corners at 27 C, and the trimmed one drifts by −13.9 % to +7.3 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
 
-When READY rises, OUT is still 0.3 to 4.4 mV from its final value in the same run (wake bench of the same run, largest at the top code at ss_cold). Most of that is the offset of the detector's leakage and the macro's own current across Rf, which the reset clears and which returns with the decay constant. The charges that FAST and RST release into IN are 1.0 to 1.6 fC and 0.5 to 1.0 fC.
+The supply current is 605.6 µA at tt and 668.5 µA at ff_hot, where the supply power is 0.882 mW (op bench of the same run). That is not a row: the active_power row judges tt.
+
+When READY rises, OUT is still 0.1 to 3.3 mV from its final value in the same run (wake bench of the same run, largest at the top code at ss_cold). Most of that is the offset of the detector's leakage and the macro's own current across Rf, which the reset clears and which returns with the decay constant.
 
 ### Rows not met
 
 | Row | Best figure | Reason |
 |---|---|---|
-| enc_stretch, 350 e- | 440.8 e- at ss_hot | The ladder alone gives 300.7 e- and the input pair 244.7 e-, so the goal needs less series noise than the input pair gives within the power limit |
-| ENC budget of about 425 e- (the architecture's, not a row) | 440.8 e- at ss_hot | The folding sinks give 116.3 e-, the bypass gates and IN 80.1 e-, the filtered bias lines 70.0 e- and the mirror 67.7 e-. Twice the bias-line capacitance halved those lines' noise but broke the wake-up at ss_cold |
+| enc_stretch, 350 e- | 425.3 e- at ss_hot | The ladder alone gives 300.8 e- and the input pair 248.5 e-, so the goal needs less series noise than the input pair gives within the power limit |
+| headroom, 30 mV | 2.2 mV at ff_hot (XM8), 6.0 mV at ss_cold (XM16), 7.9 mV at ss_hot (XM10) | The output pair's thresholds move by about 295 mV from ss_cold to ff_hot, which leaves too little of 1.08 V for six margins of 30 mV in this output stage; three attempts are in the design failures' record |
+| classab_iq, 33.0 to 68.5 µA | 32.4 µA at ss_cold, 71.6 µA at ff_hot | The stack currents move by −18 % and +15 % with their copies' drain voltages; recorded with the headroom's attempts |
 
 ## Curves
 
-The curves below come from runs on the sources of commit 4cbe1d4 on 2026-12-24, the commit of the sign-off run above.
+The curves below come from runs on the sources of commit 230bdec on 2026-12-24, the commit of the sign-off run above.
 
 ### Charge response
 
@@ -101,7 +110,7 @@ On the left, the current noise of the extracted ladder at IN against the closed 
 
 ![Wake-up from EN at ff_hot](wake_ff_hot.png)
 
-EN rises at 0.5 µs after a long power-down, and again at 12.25 µs after 50 ns of power-down at the peak of a 0.7 V pulse, here at ff_hot and the nominal code. From `signoff sim signoff/fulrest.toml wake --corner ff_hot`, extracted ladder, sequencer on the kit's standard cells. The wake-up takes 0.540 µs from a long power-down and 0.814 µs after the short one. The slowest wake-up of the sign-off run is 1.158 µs, at ff_cold and the top code.
+EN rises at 0.5 µs after a long power-down, and again at 12.25 µs after 50 ns of power-down at the peak of a 0.7 V pulse, here at ff_hot and the nominal code. From `signoff sim signoff/fulrest.toml wake --corner ff_hot`, extracted ladder, sequencer on the kit's standard cells. The wake-up takes 0.586 µs from a long power-down and 0.478 µs after the short one. The slowest wake-up of the sign-off run is 0.955 µs, at ss_hot and the nominal code.
 
 ### Decay constant against the code
 
@@ -141,4 +150,4 @@ The feedback network, 122.2 µm × 106.7 µm, drawn by `layout/fulrest_fbnet.py`
 
 The model bench (`python3 -m fulrest.bench model`) takes every parameter from the block benches at the same corner and compares the model's decay constant with the transistors' at the nominal code. The ladder's resistances come from the extracted network's admittance at 1 Hz at eight codes, and its capacitances from a fit of that admittance from 1 to 100 kHz. The amplifier's gain, bandwidth, offset and input noise come from the channel at the nominal code with its loop opened at AC between IN and INM, and its output range from the open loop. The parameters at tt are listed in [model_records.md](model_records.md).
 
-The model's ENC at ss_hot is 434.8 e- against 440.8 e- from `.noise` on the transistors and the extracted ladder at the same code, from one run of `make model-noise` on commit 4cbe1d4. The model's input noise is fitted at 100 kHz and 1 MHz, so it leaves out the bias filters' noise below 10 kHz.
+The model's ENC at ss_hot is 426.2 e- against 425.3 e- from `.noise` on the transistors and the extracted ladder at the same code, from one run of `make model-noise` on commit 230bdec. The model's input noise is fitted at 100 kHz and 1 MHz, so it leaves out the bias filters' noise below 10 kHz.

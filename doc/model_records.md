@@ -1,6 +1,6 @@
 # Records on the channel model
 
-These records run on the Verilog-A model of the channel (`model/fulrest.va`), outside CI, with `records/model.toml`. Each run first takes the model's parameters from the block benches at its corner, on the amplifier and the bias network from their schematics and on the feedback network as extracted from its layout. The runs below were made on 2026-12-24 on the sources of commit 4cbe1d4.
+These records run on the Verilog-A model of the channel (`model/fulrest.va`), outside CI, with `records/model.toml`. Each run first takes the model's parameters from the block benches at its corner, on the amplifier and the bias network from their schematics and on the feedback network as extracted from its layout. The runs below were made on 2026-12-24 on the sources of commit 230bdec.
 
 ## Parameters at tt
 
@@ -8,14 +8,14 @@ The parameters that every run at tt printed, from `ladder_parameters` and `ampli
 
 | Parameter | Value | Parameter | Value |
 |---|---|---|---|
-| r_unit | 265.87 kΩ | a0 | 20336 |
-| r_range1 | 3.62 kΩ | gbw | 33.3 MHz |
-| r_range0 | 2.42 kΩ | vref | 0.2501 V |
-| r_trim3, r_trim2, r_trim1, r_trim0 | 2.42 kΩ each | offset | −0.12 mV |
+| r_unit | 265.87 kΩ | a0 | 29498 |
+| r_range1 | 3.62 kΩ | gbw | 36.4 MHz |
+| r_range0 | 2.42 kΩ | vref | 0.2499 V |
+| r_trim3, r_trim2, r_trim1, r_trim0 | 2.42 kΩ each | offset | −0.17 mV |
 | cf | 1.0027 pF | out_low, out_high | 0.0 V, 1.2 V |
-| c_unit | 8.10 fF | c_in | 2.34 pF |
-| c_range1, c_range0, c_trim | 16.8, 4.6, 5.5 fF | en_white | 4.14 nV/√Hz |
-| cinj | 20.42 fF | en_flicker | 1.73 µV (at 1 Hz) |
+| c_unit | 8.10 fF | c_in | 2.12 pF |
+| c_range1, c_range0, c_trim | 16.8, 4.6, 5.5 fF | en_white | 4.12 nV/√Hz |
+| cinj | 20.42 fF | en_flicker | 1.58 µV (at 1 Hz) |
 | r_reset | 42.8 kΩ | i_leak | 100 pA |
 
 Every thin-oxide bypass gate is now the same pair of devices, so the four TRIM gates and the RANGE0 gate measure alike. The line's admittance from 1 to 100 kHz at eight codes was fitted with an rms error of 0.003 %, against 0.146 % in the record of commit b581040 with the 16 µm RANGE1 gates. The ladder measures 21.004 MΩ at the top code and 4.283 MΩ at the bottom code. The amplifier's gain, bandwidth, offset, input capacitance and noise are measured in the channel at the nominal code, with the loop opened at AC between IN and INM. The output range is that of the open loop with 50 mV of input either side of VREF, so the model reaches the rails where the transistors do.
@@ -26,16 +26,16 @@ Every thin-oxide bypass gate is now the same pair of devices, so the four TRIM g
 
 | Spacing (µs) | 100 fC (%) | 0.7 V step, model (%) | 0.7 V step, transistors (%) |
 |---|---|---|---|
-| 1 | +0.00 | −59.70 | |
-| 2 | +0.01 | −51.70 | |
-| 3 | +0.01 | −43.17 | |
-| 5 | +0.01 | −28.81 | −28.02 |
-| 7 | +0.00 | −17.23 | |
-| 10 | +0.00 | −3.40 | −3.83 |
-| 15 | −0.00 | +0.01 | |
-| 20 to 50 | within ±0.01 | within ±0.02 | |
+| 1 | −0.01 | −59.49 | |
+| 2 | −0.00 | −51.56 | |
+| 3 | +0.00 | −43.19 | |
+| 5 | +0.00 | −28.67 | −28.29 |
+| 7 | +0.00 | −17.26 | |
+| 10 | −0.00 | −3.36 | −4.40 |
+| 15 | −0.00 | −0.00 | |
+| 20 to 50 | within ±0.01 | within ±0.01 | |
 
-A 100 fC pulse on the tail of another is reproduced within 0.007 %. A second 0.7 V step within 12 µs drives OUT into the 1.2 V supply, so its top is lost. The first run of this record, with an output clamp of 10 mV softness, gave −38.8 % at 5 µs against −28.2 % on the transistors, and the clamp was made harder (see `doc/failures.md`).
+A 100 fC pulse on the tail of another is reproduced within 0.006 %. A second 0.7 V step within 12 µs drives OUT into the 1.2 V supply, so its top is lost. The first run of this record, with an output clamp of 10 mV softness, gave −38.8 % at 5 µs against −28.2 % on the transistors, and the clamp was made harder (see `doc/failures.md`).
 
 ## Trim over mismatch
 
@@ -44,9 +44,9 @@ A 100 fC pulse on the tail of another is reproduced within 0.007 %. A second 0.7
 | Figure | Value |
 |---|---|
 | Dies trimmed | 200 of 200 |
-| Decay constant at the nominal code | mean 9.908 µs, sigma 8.94 % |
-| Trimmed decay constant | 9.851 to 10.128 µs, mean 9.992 µs, sigma 0.741 % |
-| Worst trimmed error against 10 µs | −1.49 % (limits ±3 %) |
+| Decay constant at the nominal code | mean 9.910 µs, sigma 8.94 % |
+| Trimmed decay constant | 9.852 to 10.129 µs, mean 9.993 µs, sigma 0.741 % |
+| Worst trimmed error against 10 µs | −1.48 % (limits ±3 %) |
 | Codes chosen | RANGE 1 on 189 dies, RANGE 2 on 10, RANGE 0 on 1 |
 
 Two earlier runs of this record missed. With the first model, whose capacitances came from the admittance at 100 Hz alone, the trimmed decay reached −8.97 %, because that model's line was too slow in RANGE 2 and 3. With the model fitted over 1 to 100 kHz but the earlier trim procedure, which corrected once, 17 dies ended between 9.44 and 9.63 µs (worst −5.61 %). Both faults and their fixes are in `doc/failures.md`.
@@ -57,5 +57,5 @@ Two earlier runs of this record missed. With the first model, whose capacitances
 
 | Source | ENC (e-) |
 |---|---|
-| Transistors and extracted ladder, with the leakage's shot noise | 440.8 |
-| Model | 434.8 |
+| Transistors and extracted ladder, with the leakage's shot noise | 425.3 |
+| Model | 426.2 |
