@@ -24,7 +24,7 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-The figures in this README and in the datasheet come from one sign-off run of commit 230bdec on 2026-12-24: `signoff run signoff/fulrest.toml -j 8` took 18 min 49 s on 8 cores and ended in SIGNOFF OPEN, and `signoff run signoff/fulrest_fbnet.toml` on the same commit ended in SIGNOFF PASS. Every row of the specification was met at every corner that it names. Two of the project's own rows were missed and stand in `signoff/pending`: `headroom` (2.2 mV at ff_hot against at least 30 mV) and `classab_iq` (71.6 µA at ff_hot against at most 68.5 µA). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes (150 fF on INM), and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC is at most 434.5 e- over the five corners (ff_hot) and 429.1 e- over 8 mismatch samples at ss_hot. The stretch goal of 350 e- is missed and stays in `signoff/pending`.
+The figures in this README and in the datasheet come from one sign-off run of commit 230bdec on 2026-12-24: `signoff run signoff/fulrest.toml -j 8` took 18 min 49 s on 8 cores and ended in SIGNOFF OPEN, and `signoff run signoff/fulrest_fbnet.toml` on the same commit ended in SIGNOFF PASS. Every binding row of the specification was met at every corner that it names. Two of the project's own rows were missed and stand in `signoff/pending`: `headroom` (2.2 mV at ff_hot against at least 30 mV) and `classab_iq` (71.6 µA at ff_hot against at most 68.5 µA). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes (150 fF on INM), and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC is at most 434.5 e- over the five corners (ff_hot) and 429.1 e- over 8 mismatch samples at ss_hot. The stretch goal of 350 e- is missed and stays in `signoff/pending`.
 
 ## ENC by device group
 
