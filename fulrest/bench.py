@@ -6,10 +6,10 @@ import sys
 import numpy as np
 
 from . import model, simulate
-from .decay import fit_decay
+from .decay import fit_decay, tail_time_constant
 from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
 from .ladder import NOMINAL, TOP, Code
-from .simulate import FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS
+from .simulate import BASELINE_SPAN, FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS, TAIL_START, TAIL_STOP
 from .trim import TrimError, refused_report, trim
 from .waveform import WaveformError, read_raw, read_spectrum, read_waveform
 
@@ -18,8 +18,8 @@ LARGE_CHARGE = 700e-15
 BOTTOM = Code(0, 0)
 
 
-def measure_decay(setting, code, temp=None, charge=None):
-    """Decay constant of OUT after a test charge through CINJ, or a detector charge, by a fit of the transient."""
+def decay_waveform(setting, code, temp=None, charge=None):
+    """OUT over time after a test charge through CINJ, or a detector charge."""
     name = f"decay_r{code.range}_t{code.trim}" + ("" if temp is None else f"_{temp:g}C") + ("" if charge is None else f"_{charge * 1e15:g}fC")
     if charge is None:
         lines = simulate.channel(setting, code, temp=temp, test_step=(STEP_TIME, STEP_VOLTS))
@@ -28,8 +28,17 @@ def measure_decay(setting, code, temp=None, charge=None):
     stop = STEP_TIME + FIT_STOP + 1e-6
     lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {name}.txt v(OUT)", ".endc", ".end"]
     simulate.run("\n".join(lines) + "\n", setting.folder, name)
-    time, value = read_waveform(setting.folder / f"{name}.txt")
+    return read_waveform(setting.folder / f"{name}.txt")
+
+
+def measure_decay(setting, code, temp=None, charge=None):
+    """Decay constant of OUT by a fit of the transient."""
+    time, value = decay_waveform(setting, code, temp, charge)
     return fit_decay(time, value, STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
+
+
+def tail(waveform):
+    return tail_time_constant(*waveform, STEP_TIME, TAIL_START, TAIL_STOP, BASELINE_SPAN)
 
 
 def progress(line):
@@ -46,8 +55,11 @@ def trimmed(setting):
     return trim(trim_measurement(setting), report=progress)
 
 
-def report_trim(measure):
-    """Run the production trim with a decay measurement and print its figures; a refused die prints a failing one."""
+def report_trim(measure, tail_at=None):
+    """Run the production trim with a decay measurement and print its figures; a refused die prints a failing one.
+
+    tail_at(code), where given, is the tail's time constant at a measured code, printed for the chosen one.
+    """
     try:
         result = trim(measure, report=progress)
     except TrimError as error:
@@ -56,14 +68,25 @@ def report_trim(measure):
         print(f"tau_untrimmed_us = {measure(NOMINAL) * 1e6:.4f}")
         for line in refused_report(ends):
             print(line)
+        if tail_at:
+            print("tau_tail_us = 0")
         return
     print(f"trim: chose {result.code}")
     print(f"tau_untrimmed_us = {result.untrimmed * 1e6:.4f}")
     print(f"tau_us = {result.tau * 1e6:.4f}")
+    if tail_at:
+        print(f"tau_tail_us = {tail_at(result.code) * 1e6:.4f}")
 
 
 def run_trim(setting):
-    report_trim(trim_measurement(setting))
+    progress(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C")
+    waveforms = {}
+
+    def measure(code):
+        waveforms[code] = decay_waveform(setting, code, TRIM_TEMP)
+        return fit_decay(*waveforms[code], STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
+
+    report_trim(measure, lambda code: tail(waveforms[code]))
 
 
 def run_model_trim(setting):

@@ -64,3 +64,34 @@ def fit_decay(time, value, start, stop, polarity=1):
     if tau >= span * 199 or tau <= span / 199:
         raise WaveformError(f"no decay found in the window (tau {tau:.3g} s against a window of {span:.3g} s)")
     return Decay(tau, float(amplitude), float(baseline), float(np.sqrt(error)))
+
+
+def baseline_before(time, value, step, span):
+    """Mean of the samples of OUT within the span before the step."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    before = (time >= step - span) & (time < step)
+    if time[0] > step - span or np.count_nonzero(before) < 4:
+        raise WaveformError(f"no {span:g} s of baseline before the step at {step:g} s")
+    return float(np.mean(value[before]))
+
+
+def tail_time_constant(time, value, step, start, stop, baseline_span=1e-6, polarity=1):
+    """Time constant of the exponential tail between start and stop after the step, against the baseline before it.
+
+    A straight line is fitted to the log of OUT's distance from the baseline, each sample weighted by that distance.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 4:
+        raise WaveformError("a tail needs matching time and value arrays")
+    if not (time[0] <= step + start < step + stop <= time[-1]):
+        raise WaveformError(f"tail window {start:g} to {stop:g} s after the step is outside the waveform")
+    baseline = baseline_before(time, value, step, baseline_span)
+
+    grid = np.linspace(step + start, step + stop, GRID_POINTS)
+    distance = polarity * (np.interp(grid, time, value) - baseline)
+    if np.any(distance <= 0):
+        raise WaveformError("the tail reaches the baseline or has the wrong sign")
+    slope, _ = np.polyfit(grid - step, np.log(distance), 1, w=distance)
+    if slope >= 0:
+        raise WaveformError("the tail does not decay")
+    return float(-1 / slope)

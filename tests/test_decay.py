@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from fulrest.decay import fit_decay
+from fulrest.decay import fit_decay, tail_time_constant
 from fulrest.waveform import WaveformError, read_waveform
 
 TAU = 10e-6
@@ -76,3 +76,32 @@ def test_time_going_back_fails(tmp_path):
     path.write_text("0 0.25\n2e-9 0.25\n1e-9 0.25\n")
     with pytest.raises(WaveformError, match="does not increase"):
         read_waveform(path)
+
+
+def test_tail_time_constant_of_a_pure_exponential():
+    time, value = pulse()
+    assert tail_time_constant(time, value, 5e-6, 8e-6, 40e-6) == pytest.approx(TAU, rel=0.01)
+    time, value = pulse(tau=2 * TAU)
+    assert tail_time_constant(time, value, 5e-6, 8e-6, 40e-6) == pytest.approx(2 * TAU, rel=0.01)
+
+
+def test_tail_time_constant_of_a_negative_pulse():
+    time, value = pulse(amplitude=-0.02)
+    with pytest.raises(WaveformError, match="wrong sign"):
+        tail_time_constant(time, value, 5e-6, 8e-6, 40e-6)
+    assert tail_time_constant(time, value, 5e-6, 8e-6, 40e-6, polarity=-1) == pytest.approx(TAU, rel=0.01)
+
+
+def test_tail_needs_a_baseline_before_the_step():
+    time, value = pulse()
+    with pytest.raises(WaveformError, match="baseline"):
+        tail_time_constant(time, value, 0.5e-6, 8e-6, 40e-6)
+    with pytest.raises(WaveformError, match="outside"):
+        tail_time_constant(time, value, 5e-6, 8e-6, 60e-6)
+
+
+def test_rising_tail_is_refused():
+    time = np.linspace(0, 50e-6, 3000)
+    value = 0.25 + np.where(time >= 5e-6, 1e-3 * (time - 5e-6) / 45e-6 + 1e-4, 0)
+    with pytest.raises(WaveformError, match="does not decay"):
+        tail_time_constant(time, value, 5e-6, 8e-6, 40e-6)
