@@ -6,10 +6,10 @@ import sys
 import numpy as np
 
 from . import model, simulate
-from .decay import fit_decay, tail_time_constant
+from .decay import FIT_STOP, decay_after, tail_time_constant
 from .enc import SHAPING, breakdown, charge_peak, check_poly_resistors, check_total, enc, shot_noise_enc
 from .ladder import NOMINAL, TOP, Code
-from .simulate import BASELINE_SPAN, FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS, TAIL_START, TAIL_STOP
+from .simulate import LEAKAGE, STEP_TIME, STEP_VOLTS
 from .trim import TrimError, refused_report, trim
 from .waveform import WaveformError, read_raw, read_spectrum, read_waveform
 
@@ -18,27 +18,35 @@ LARGE_CHARGE = 700e-15
 BOTTOM = Code(0, 0)
 
 
-def decay_waveform(setting, code, temp=None, charge=None):
-    """OUT over time after a test charge through CINJ, or a detector charge."""
+def decay_response(setting, code, temp=None, charge=None):
+    """OUT's response to a test charge through CINJ, or to a detector charge, over time.
+
+    The response is OUT less OUT of a second run without the charge, which starts from the same
+    operating point. ngspice's operating point can leave the canceller's slow loop off its balance
+    (seen on one mismatch sample at ff_hot), and OUT then drifts by tens of uV a microsecond
+    before the charge. Both runs drift alike.
+    """
     name = f"decay_r{code.range}_t{code.trim}" + ("" if temp is None else f"_{temp:g}C") + ("" if charge is None else f"_{charge * 1e15:g}fC")
-    if charge is None:
-        lines = simulate.channel(setting, code, temp=temp, test_step=(STEP_TIME, STEP_VOLTS))
-    else:
-        lines = simulate.channel(setting, code, temp=temp, charge=(STEP_TIME, charge))
     stop = STEP_TIME + FIT_STOP + 1e-6
-    lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {name}.txt v(OUT)", ".endc", ".end"]
-    simulate.run("\n".join(lines) + "\n", setting.folder, name)
-    return read_waveform(setting.folder / f"{name}.txt")
+    if charge is None:
+        charged = simulate.channel(setting, code, temp=temp, test_step=(STEP_TIME, STEP_VOLTS))
+        uncharged = simulate.channel(setting, code, temp=temp, test_step=(2 * stop, STEP_VOLTS))
+    else:
+        charged = simulate.channel(setting, code, temp=temp, charge=(STEP_TIME, charge))
+        uncharged = simulate.channel(setting, code, temp=temp)
+
+    waveforms = []
+    for run, lines in ((name, charged), (f"{name}_reference", uncharged)):
+        lines += [".option klu", f".tran 10n {stop} 0 100n", ".control", "run", f"wrdata {run}.txt v(OUT)", ".endc", ".end"]
+        simulate.run("\n".join(lines) + "\n", setting.folder, run)
+        waveforms.append(read_waveform(setting.folder / f"{run}.txt"))
+    (time, value), (reference_time, reference) = waveforms
+    return time, value - np.interp(time, reference_time, reference)
 
 
 def measure_decay(setting, code, temp=None, charge=None):
-    """Decay constant of OUT by a fit of the transient."""
-    time, value = decay_waveform(setting, code, temp, charge)
-    return fit_decay(time, value, STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
-
-
-def tail(waveform):
-    return tail_time_constant(*waveform, STEP_TIME, TAIL_START, TAIL_STOP, BASELINE_SPAN)
+    """Decay constant of OUT's response by a fit of the transient."""
+    return decay_after(*decay_response(setting, code, temp, charge), STEP_TIME).tau
 
 
 def progress(line):
@@ -83,10 +91,10 @@ def run_trim(setting):
     waveforms = {}
 
     def measure(code):
-        waveforms[code] = decay_waveform(setting, code, TRIM_TEMP)
-        return fit_decay(*waveforms[code], STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
+        waveforms[code] = decay_response(setting, code, TRIM_TEMP)
+        return decay_after(*waveforms[code], STEP_TIME).tau
 
-    report_trim(measure, lambda code: tail(waveforms[code]))
+    report_trim(measure, lambda code: tail_time_constant(*waveforms[code], STEP_TIME))
 
 
 def run_model_trim(setting):

@@ -9,6 +9,13 @@ from .waveform import WaveformError
 GRID_POINTS = 2000
 SEARCH_STEPS = 120
 
+# windows after a charge: the baseline before it, the trim's fit and the tail. At the long codes
+# OUT falls slowly for the first microseconds while the ladder's own capacitance charges, and the
+# decay that a pole-zero network must cancel is that of the tail.
+BASELINE_SPAN = 1e-6
+FIT_START, FIT_STOP = 6e-6, 40e-6
+TAIL_START, TAIL_STOP = 8e-6, 40e-6
+
 
 @dataclasses.dataclass(frozen=True)
 class Decay:
@@ -18,15 +25,14 @@ class Decay:
     rms_error: float
 
 
-def _linear_fit(time, value, tau):
-    basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
-    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
-    residual = value - basis @ coefficients
-    return coefficients, float(np.mean(residual**2))
+def _amplitude_fit(time, distance, tau):
+    shape = np.exp(-time / tau)
+    amplitude = float(distance @ shape / (shape @ shape))
+    return amplitude, float(np.mean((distance - amplitude * shape) ** 2))
 
 
-def fit_decay(time, value, start, stop, polarity=1):
-    """Fit baseline + amplitude * exp(-(t - start) / tau) to the samples between start and stop.
+def fit_decay(time, value, start, stop, baseline, polarity=1):
+    """Fit baseline + amplitude * exp(-(t - start) / tau) to the samples between start and stop, with the baseline given.
 
     polarity is the expected sign of the amplitude. A pulse of the other sign is refused.
     """
@@ -38,32 +44,32 @@ def fit_decay(time, value, start, stop, polarity=1):
 
     # resample evenly, so that the simulator's dense steps carry no extra weight
     grid = np.linspace(start, stop, GRID_POINTS)
-    sampled = np.interp(grid, time, value)
+    distance = np.interp(grid, time, value) - baseline
     local = grid - start
     span = stop - start
 
-    # search log(tau) by golden section, then solve baseline and amplitude by least squares
+    # search log(tau) by golden section, with the amplitude solved by least squares at each step
     low, high = np.log(span / 200), np.log(span * 200)
     golden = (np.sqrt(5) - 1) / 2
     a, b = high - golden * (high - low), low + golden * (high - low)
-    error_a, error_b = _linear_fit(local, sampled, np.exp(a))[1], _linear_fit(local, sampled, np.exp(b))[1]
+    error_a, error_b = _amplitude_fit(local, distance, np.exp(a))[1], _amplitude_fit(local, distance, np.exp(b))[1]
     for _ in range(SEARCH_STEPS):
         if error_a < error_b:
             high, b, error_b = b, a, error_a
             a = high - golden * (high - low)
-            error_a = _linear_fit(local, sampled, np.exp(a))[1]
+            error_a = _amplitude_fit(local, distance, np.exp(a))[1]
         else:
             low, a, error_a = a, b, error_b
             b = low + golden * (high - low)
-            error_b = _linear_fit(local, sampled, np.exp(b))[1]
+            error_b = _amplitude_fit(local, distance, np.exp(b))[1]
     tau = float(np.exp((low + high) / 2))
-    (baseline, amplitude), error = _linear_fit(local, sampled, tau)
+    amplitude, error = _amplitude_fit(local, distance, tau)
 
     if amplitude * polarity <= 0:
         raise WaveformError(f"the pulse has the wrong sign (amplitude {amplitude:.3g})")
     if tau >= span * 199 or tau <= span / 199:
         raise WaveformError(f"no decay found in the window (tau {tau:.3g} s against a window of {span:.3g} s)")
-    return Decay(tau, float(amplitude), float(baseline), float(np.sqrt(error)))
+    return Decay(tau, amplitude, float(baseline), float(np.sqrt(error)))
 
 
 def baseline_before(time, value, step, span):
@@ -75,7 +81,13 @@ def baseline_before(time, value, step, span):
     return float(np.mean(value[before]))
 
 
-def tail_time_constant(time, value, step, start, stop, baseline_span=1e-6, polarity=1):
+def decay_after(time, value, step, polarity=1):
+    """The trim's measurement: the fit over the tail window after a charge at the step, against the baseline before it."""
+    baseline = baseline_before(time, value, step, BASELINE_SPAN)
+    return fit_decay(time, value, step + FIT_START, step + FIT_STOP, baseline, polarity)
+
+
+def tail_time_constant(time, value, step, start=TAIL_START, stop=TAIL_STOP, baseline_span=BASELINE_SPAN, polarity=1):
     """Time constant of the exponential tail between start and stop after the step, against the baseline before it.
 
     A straight line is fitted to the log of OUT's distance from the baseline, each sample weighted by that distance.

@@ -7,9 +7,9 @@ import re
 import numpy as np
 
 from . import simulate
-from .decay import fit_decay
+from .decay import FIT_STOP, decay_after
 from .ladder import FIXED_UNITS, NOMINAL, SECTIONS, TOP, Code, line_weight
-from .simulate import FIT_START, FIT_STOP, LEAKAGE, STEP_TIME, STEP_VOLTS
+from .simulate import LEAKAGE, STEP_TIME, STEP_VOLTS
 from .waveform import WaveformError, read_spectrum, read_waveform
 
 OSDI = simulate.ROOT / "build" / "model" / "fulrest.osdi"
@@ -424,5 +424,5 @@ def model_decay(folder, parameters, code, name="model_decay", temp=None, header=
     """Decay constant of the model after the test charge, fitted as the transistor bench fits it."""
     time, value = transient(folder, parameters, code, name, STEP_TIME + FIT_STOP + 1e-6, temp=temp, header=header,
                             test_step=(STEP_TIME, STEP_VOLTS))
-    return fit_decay(time, value, STEP_TIME + FIT_START, STEP_TIME + FIT_STOP).tau
+    return decay_after(time, value, STEP_TIME).tau
 

@@ -12,9 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .decay import fit_decay  # noqa: E402
+from .decay import FIT_START, decay_after  # noqa: E402
 from .ladder_check import line_values  # noqa: E402
 from .noise import line_current_noise  # noqa: E402
+from .simulate import STEP_TIME  # noqa: E402
 from .waveform import read_columns, read_spectrum, read_waveform  # noqa: E402
 
 DOC = Path(__file__).resolve().parent.parent / "doc"
@@ -37,13 +38,13 @@ def rows(path):
 
 def response(folder):
     time, value = read_waveform(folder / "decay_r1_t8.txt")
-    start = 2e-6
-    fit = fit_decay(time, value, start + 1e-6, start + 40e-6)
+    step = STEP_TIME
+    fit = decay_after(time, value, step)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time * 1e6, value * 1e3, label="OUT, 20 fC through CINJ")
-    model = fit.baseline + fit.amplitude * np.exp(-(time - start - 1e-6) / fit.tau)
-    shown = time > start + 1e-6
-    axes.plot(time[shown] * 1e6, model[shown] * 1e3, "--", label=f"fit, tau = {fit.tau * 1e6:.3f} us")
+    tail = fit.baseline + fit.amplitude * np.exp(-(time - step - FIT_START) / fit.tau)
+    shown = time > step
+    axes.plot(time[shown] * 1e6, tail[shown] * 1e3, "--", label=f"fitted tail, tau = {fit.tau * 1e6:.3f} us")
     axes.set(xlabel="time (us)", ylabel="OUT (mV)", title="Charge response, tt, nominal code")
     axes.legend()
     axes.grid(alpha=0.3)

@@ -12,13 +12,9 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulat
                      r"Unable to open|is not a valid|Too (few|many) parameters|Undefined parameter", re.M)
 
 
-# test charge: a falling step on TEST, and the window of the decay fit after it
+# test charge: a falling step on TEST
 STEP_TIME = 2e-6
 STEP_VOLTS = 1.0
-FIT_START, FIT_STOP = 1e-6, 40e-6
-# the tail against the baseline before the step, past the slow head that the ladder's own capacitance gives
-TAIL_START, TAIL_STOP = 8e-6, 40e-6
-BASELINE_SPAN = 1e-6
 
 # the detector's leakage in the bench fixture
 LEAKAGE = 100e-12
