@@ -387,19 +387,19 @@ named in the README.
        charges an 8 pF hold capacitor, so its loop crosses over at 6 to
        230 Hz. The tail and sink lines sit on 84 pF behind 2 MOhm with their
        diodes split 3:1, the mirror gate line and the NMOS cascode line are
-       filtered, and the VREF filter is 13.6 MOhm into 96 pF. In the sign-off
-       run of commit 230bdec the ENC is 344.4 to 434.5 e- over the five
-       corners, the canceller gives 33.1 e- at ss_hot and 105.8 e- at ff_hot
-       (105.6 e- of it the copy's own shot noise), the filtered bias lines at
-       most 20.3 e-, and the VREF generator, bias mirrors and host mirror at
-       most 24.5 e- together.
+       filtered, and the VREF filter is 13.6 MOhm into 96 pF. In the run of
+       commit 1ac26e9 named in the README the ENC is 344.4 to 425.7 e- over
+       the five corners, the canceller gives 33.1 e- at ss_hot and 105.7 e-
+       at ff_hot (105.6 e- of it the copy's own shot noise), the filtered
+       bias lines at most 20.3 e-, and the VREF generator, bias mirrors and
+       host mirror at most 24.6 e- together.
      - ``enc_corners`` at the five corners, with the enc bench's breakdown
    * - The ENC had no room for mismatch or for the drawn input: with 300 fF
        on INM, 2 of 4 samples at ss_hot exceeded 450 e-.
      - serious
      - INM carries 150 fF of estimated wiring until the amplifier is drawn.
        Over 8 samples at ss_hot, each at its own code, the ENC is 427.4 to
-       429.1 e- in the sign-off run of commit 230bdec.
+       429.1 e- in the run of commit 1ac26e9.
      - ``enc_mismatch``, 8 samples at ss_hot, each die at its own code
    * - XM12 sat 108 mV and XM8 30 mV into triode at ff_hot, XM9 and XM10 5 to
        12 mV at ss_hot, and XM15 and XM16 8 to 12 mV at ss_cold.
@@ -436,9 +436,8 @@ named in the README.
      - serious
      - The budget now has a column for each corner with lines for the INM
        wiring and mismatch, about 430 e- at ss_hot and 444 e- at ff_hot.
-       The sign-off run of commit 230bdec gives 425.3 e- at ss_hot and
-       434.5 e- at ff_hot with the 150 fF, and at most 429.1 e- over mismatch
-       at ss_hot.
+       The run of commit 1ac26e9 gives 425.3 e- at ss_hot and 425.7 e- at
+       ff_hot with the 150 fF, and at most 429.1 e- over mismatch at ss_hot.
      - enc bench at ss_hot and ff_hot, README's ENC tables
    * - Sizing alone cannot give every stack device 30 mV: at ss_cold the
        output gates leave about 97 mV across XM15 and XM16, and wider output
@@ -471,3 +470,9 @@ named in the README.
        commit 230bdec.
      - ``canceller_margin`` at the five corners, from an AC run with the loop
        broken at the hold capacitor
+   * - The trim read RANGE 2 TRIM 14 at ff as 10.03 us, where OUT's tail
+       decays with 9.20 us.
+     - minor
+     - The fit takes the baseline before the charge and starts 6 us after it,
+       past the slow head.
+     - ``decay_tail``, ``tests/test_decay.py``

@@ -95,7 +95,7 @@ def codes(folder):
     closed = np.array([float(row["closed_form_s"]) for row in table])
     order = np.argsort(units)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(units[order], tau[order] * 1e6, "o-", markersize=3, label="model, fitted decay")
+    axes.plot(units[order], tau[order] * 1e6, "o-", markersize=3, label="model, fitted tail")
     axes.plot(units[order], closed[order] * 1e6, "--", label="first-order expression")
     axes.axhline(10, color="grey", linewidth=0.8)
     axes.set(xlabel="units in circuit, 16 + 16 RANGE + TRIM", ylabel="tau (us)", title="Decay constant against the code, tt")

@@ -24,36 +24,36 @@ The feedback resistor is a chain of unit rhigh segments, each its own instance w
 
 ## Results
 
-The figures in this README and in the datasheet come from one sign-off run of commit 230bdec on 2026-12-24: `signoff run signoff/fulrest.toml -j 8` took 18 min 49 s on 8 cores and ended in SIGNOFF OPEN, and `signoff run signoff/fulrest_fbnet.toml` on the same commit ended in SIGNOFF PASS. Every binding row of the specification was met at every corner that it names. Two of the project's own rows were missed and stand in `signoff/pending`: `headroom` (2.2 mV at ff_hot against at least 30 mV) and `classab_iq` (71.6 µA at ff_hot against at most 68.5 µA). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes (150 fF on INM), and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure from that run. The ENC is at most 434.5 e- over the five corners (ff_hot) and 429.1 e- over 8 mismatch samples at ss_hot. The stretch goal of 350 e- is missed and stays in `signoff/pending`.
+The figures in this README and in the datasheet come from one sign-off run of commit 230bdec on 2026-12-24: `signoff run signoff/fulrest.toml -j 8` took 18 min 49 s on 8 cores and ended in SIGNOFF OPEN, and `signoff run signoff/fulrest_fbnet.toml` on the same commit ended in SIGNOFF PASS. Every binding row of the specification was met at every corner that it names. Two of the project's own rows were missed and stand in `signoff/pending`: `headroom` (2.2 mV at ff_hot against at least 30 mV) and `classab_iq` (71.6 µA at ff_hot against at most 68.5 µA). Every bench simulated the feedback network as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads on their internal nodes (150 fF on INM), and the top level's FAST, PD_N and RST lines with wire loads of 20, 15 and 10 fF. In the pulse, wake, pd and power benches the sequencer was synthesised onto the kit's standard cells. The decay measurement changed after that run, with the circuit unchanged, so the benches that read a decay or work at the trimmed code were run again on commit 1ac26e9: `signoff sim signoff/fulrest.toml trim drift enc decay model model_trim -j 8` took 4 min 36 s on 8 cores. The rows decay_trimmed, decay_trimmed_mismatch, decay_tail, decay_untrimmed, decay_drift, decay_large_pulse, enc, enc_corners, enc_mismatch, enc_stretch, model_decay and model_trim take their figures from that run, and every other row from the sign-off run. The datasheet (`doc/datasheet.md`) gives every row with its limit and its worst figure. The ENC is at most 425.7 e- over the five corners (ff_hot) and 429.1 e- over 8 mismatch samples at ss_hot. The stretch goal of 350 e- is missed and stays in `signoff/pending`.
 
 ## ENC by device group
 
 The enc bench prints the ENC of each device group ahead of `enc_e`, and says whether the ladder was extracted. The `.noise` run keeps the output spectrum of every noise source, and each source is shaped and divided by the same charge peak as the total, so the sources add in power. A device falls into the first group in `fulrest/enc.py` whose pattern matches its instance path, and into the last group if none does. The bench fails when the sources add up to more than 1 % away from the summed output noise, or when no rhigh or rppd source is among them.
 
-The figures below come from the enc bench of the sign-off run of commit 230bdec (rows `enc`, `enc_corners` and `enc_mismatch`), from `.noise` on the transistors of the amplifier and the bias network and on the extracted ladder, at the code that the trim procedure chose at each corner: RANGE 0 TRIM 13 at ss_hot and RANGE 2 TRIM 14 at ff_hot. The architecture's budget, with 150 fF on INM and mismatch, is about 430 e- at ss_hot and 444 e- at ff_hot.
+The figures below come from the enc bench of the run of commit 1ac26e9 (rows `enc`, `enc_corners` and `enc_mismatch`), from `.noise` on the transistors of the amplifier and the bias network and on the extracted ladder, at the code that the trim procedure chose at each corner: RANGE 0 TRIM 13 at ss_hot and RANGE 3 TRIM 2 at ff_hot. The architecture's budget, with 150 fF on INM and mismatch, is about 430 e- at ss_hot and 444 e- at ff_hot.
 
 | Group | ss_hot (e-) | ff_hot (e-) |
 |---|---|---|
-| feedback ladder | 300.8 | 321.4 |
-| input pair | 248.5 | 238.7 |
-| tail | 39.5 | 42.9 |
-| folding sinks | 116.5 | 98.2 |
-| PMOS mirror and cascodes | 64.3 | 58.1 |
+| feedback ladder | 300.8 | 309.9 |
+| input pair | 248.5 | 238.2 |
+| tail | 39.5 | 42.7 |
+| folding sinks | 116.5 | 98.0 |
+| PMOS mirror and cascodes | 64.3 | 57.9 |
 | filtered bias lines | 10.8 | 20.3 |
-| gate-current canceller | 33.1 | 105.8 |
-| bypass gates, reset and IN | 80.4 | 11.5 |
+| gate-current canceller | 33.1 | 105.7 |
+| bypass gates, reset and IN | 80.4 | 10.6 |
 | VREF generator and filter | 15.0 | 20.8 |
-| bias mirrors | 4.9 | 12.6 |
+| bias mirrors | 4.9 | 12.7 |
 | host bias mirror (fixture) | 2.0 | 3.2 |
 | output stage | 18.3 | 12.8 |
 | the rest | 0.7 | 0.9 |
-| circuit, from the sources | 424.0 | 433.2 |
+| circuit, from the sources | 424.0 | 424.3 |
 | detector leakage shot noise | 34.0 | 34.0 |
-| enc_e | 425.3 | 434.5 |
+| enc_e | 425.3 | 425.7 |
 
-Over the five corners the same run gives 361.0 e- at tt, 344.4 e- at ss_cold and 356.9 e- at ff_cold. Over 8 fixed-seed mismatch samples at ss_hot, each trimmed to its own code, it gives 427.4 to 429.1 e-. The filtered bias lines give at most 20.3 e- and the VREF generator, bias mirrors and host mirror together at most 24.5 e- (ff_hot) at any corner.
+Over the five corners the same run gives 359.6 e- at tt, 344.4 e- at ss_cold and 350.2 e- at ff_cold. Over 8 fixed-seed mismatch samples at ss_hot, each trimmed to its own code, it gives 427.4 to 429.1 e-. The filtered bias lines give at most 20.3 e- and the VREF generator, bias mirrors and host mirror together at most 24.6 e- (ff_hot) at any corner.
 
-At ff_hot the pair's gate current is about ten times that at ss_hot, and the copy of the canceller that draws it out of IN carries its shot noise: the copy's four units give 52.8 e- each, 105.6 e- of the canceller's 105.8 e- (16.5 e- each at ss_hot), read source by source from the same run's `.noise` vectors. The loop that drives them crosses over far below the shaper's band, so its transconductor, hold capacitor and replica give less than 1 e- each. At ss_hot the trim chooses RANGE 0, whose four thick-oxide RANGE1 gates are on, and their channel noise gives most of the 80.4 e- of the bypass gates. At ff_hot the trim chooses RANGE 2, where those gates are off.
+At ff_hot the pair's gate current is about ten times that at ss_hot, and the copy of the canceller that draws it out of IN carries its shot noise: the copy's four units give 52.8 e- each, 105.6 e- of the canceller's 105.7 e- (16.5 e- each at ss_hot), read source by source from the same run's `.noise` vectors. The loop that drives them crosses over far below the shaper's band, so its transconductor, hold capacitor and replica give less than 1 e- each. At ss_hot the trim chooses RANGE 0, whose four thick-oxide RANGE1 gates are on, and their channel noise gives most of the 80.4 e- of the bypass gates. At ff_hot the trim chooses RANGE 3, where those gates are off.
 
 ## Operating point
 
@@ -94,7 +94,7 @@ The supply power at ff_hot is 0.882 mW (668.5 µA at 1.32 V); the `active_power`
 | TRIM[3:0] | input | Fine decay trim, one rhigh unit a step, code 8 nominal |
 | RANGE[1:0] | input | Coarse decay range, 16 units a step, code 1 nominal |
 
-The feedback resistance is N = 16 + 16·RANGE + TRIM units of about 266 kΩ. The decay constant is set in production by `fulrest.trim`, which injects a test charge through TEST, fits the decay, computes the code from the ladder's expression, and corrects the code from each new measurement, each range by its own, until a code comes round again.
+The feedback resistance is N = 16 + 16·RANGE + TRIM units of about 266 kΩ. The decay constant is set in production by `fulrest.trim`, which injects a test charge through TEST, fits the exponential tail of OUT against the baseline before the charge, computes the code from the ladder's expression, and corrects the code from each new measurement, each range by its own, until a code comes round again.
 
 ## Layout
 

@@ -33,16 +33,16 @@ Fulrest is a charge-sensitive preamplifier hard macro in IHP SG13G2 for a batter
 
 Raise EN to wake the macro. The bias starts at once, and the sequencer counts CLK edges. It holds FAST high for 24 cycles and RST for 26 cycles, and raises READY after 36 cycles (1.8 µs at 20 MHz). While FAST is high the bias filters are bypassed and the NMOS half of every bypass gate of the ladder is closed, so that a power-down of any length restarts the same window. Once READY is high the sequencer's clock is gated off, and you may stop CLK. Lower EN to power the macro down. The keeper then holds VREF, OUT and, through the reset switch, IN and the ladder near 0.25 V, so the next wake-up starts from a charged line.
 
-The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant depends on the sheet resistance of rhigh, so every die must be trimmed once in production. `fulrest.trim` does this with the test charge. It sets a code, drives a 1 V falling step into TEST, fits the decay of OUT from 1 to 40 µs after the step, computes the code that gives 10 µs from the ladder's expression, and corrects the code from each new measurement until a code comes round again. Each range is corrected by its own measurement, because the expression is first order in the line's capacitance and reads about 5 % low in RANGE 2 and up to 20 % low at the top code. A die needs three measurements in most cases and never more than six. If no code reaches 10 µs, the procedure refuses the die. The trim bench then prints a decay of 0 µs, which fails decay_trimmed, and names the nearer end of the range in a note.
+The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant depends on the sheet resistance of rhigh, so every die must be trimmed once in production. `fulrest.trim` does this with the test charge. It sets a code, drives a 1 V falling step into TEST, takes OUT's level over the microsecond before the step as the baseline, fits one exponential to OUT from 6 to 40 µs after the step, computes the code that gives 10 µs from the ladder's expression, and corrects the code from each new measurement until a code comes round again. Each range is corrected by its own measurement, because the expression is first order in the line's capacitance. On the model at tt it reads 0.3 to 1.6 % high in RANGE 0 and 1 and 3.1 to 4.4 % high in RANGE 2 and 3. A die needs three measurements in most cases and never more than six. If no code reaches 10 µs, the procedure refuses the die. The trim bench then prints a decay of 0 µs, which fails decay_trimmed, and names the nearer end of the range in a note.
 
 ## Performance
 
-The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml -j 8` on commit 230bdec on 2026-12-24 (verdict SIGNOFF OPEN, 18 min 49 s on 8 cores; the two rows missed are the project's own and stand in `signoff/pending`). The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads (150 fF on INM), and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the resistor and capacitor corners that follow the transistors.
+The figures below are the worst over the corners that each row names, from `signoff run signoff/fulrest.toml -j 8` on commit 230bdec on 2026-12-24 (verdict SIGNOFF OPEN, 18 min 49 s on 8 cores; the two rows missed are the project's own and stand in `signoff/pending`). The decay measurement changed after that run, with the circuit unchanged. The rows decay_trimmed, decay_trimmed_mismatch, decay_tail, enc, model_decay, decay_large_pulse, model_trim, enc_corners, enc_mismatch and enc_stretch, and the untrimmed decay and its drift, therefore come from `signoff sim signoff/fulrest.toml trim drift enc decay model model_trim -j 8` on commit 1ac26e9. The feedback network was simulated as extracted from its layout (capacitance only), the amplifier and the bias network from their schematics with estimated wire loads (150 fF on INM), and in the pulse, wake, pd and power benches the sequencer as synthesised onto the kit's standard cells. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), with the resistor and capacitor corners that follow the transistors.
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
-| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.166 µs (ss_hot, 1.08 V), 9.885 µs at least | extracted ladder |
-| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 9.913 µs (sample 1), 9.966 µs at most | extracted ladder |
+| decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.155 µs (ss_hot, 1.08 V), 9.973 µs at least | extracted ladder |
+| decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 10.123 µs (sample 4), 9.879 µs at least | extracted ladder |
 | enc, CR-RC 1 µs, 4 pF | 450 e- | 425.3 e- (ss_hot) | `.noise` on the extracted ladder |
 | inl over a 0.7 V step | 1 % | 0.015 % (ss_cold) | extracted ladder |
 | rise, 10 to 90 % | 200 ns | 147.0 ns (ss_hot) | extracted ladder |
@@ -53,21 +53,22 @@ The figures below are the worst over the corners that each row names, from `sign
 | function, charge gain | 0.85 to 1.15 mV/fC | 1.105 mV/fC (ff_cold), 0.906 mV/fC at least | extracted ladder |
 | stability, 0.5 to 4 pF | at least 50° | 60.9° (ff_hot, 4 pF) | extracted ladder |
 | startup, baseline after wake-up | 0.1 to 0.5 V | 0.244 V (ff_cold), 0.260 V at most | extracted ladder |
-| model_decay, model against transistors | 3 % | 0.592 % (ff_hot) | model and extracted ladder |
+| model_decay, model against transistors | 3 % | 0.67 % (ff_hot) | model and extracted ladder |
 | logic_checks | at least 20 | 39 | RTL in Icarus |
 | logic_failures | 0 | 0 | RTL in Icarus |
 | logic_reset_unknown | 0 | 0 | RTL in Icarus |
 | flow_setup_slack, 5 % derate | at least 0 ns | 38.62 ns | stock flow, slow and fast Liberty |
 | flow_hold_slack, 5 % derate | at least 0 ns | 0.107 ns | stock flow, slow and fast Liberty |
 | flow_route_violations | 0 | 0 | stock flow |
-| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.54 % (ss_cold) | extracted ladder |
+| decay_large_pulse, after 0.7 V against the test pulse | within 1 % | 0.301 % (ss_cold) | extracted ladder |
+| decay_tail, time constant of OUT's tail 8 to 40 µs after the test charge at the trimmed code, 27 C | 9.7 to 10.3 µs | 10.154 µs (ss_hot, 1.08 V), 9.963 µs at least | extracted ladder |
 | input_current into IN, bottom, nominal and top codes | ±0.15 nA | −0.029 nA (ff_cold), +0.012 nA at most | extracted ladder |
 | input_current_mismatch, 8 samples at ff_hot and ff_cold, three codes | ±0.15 nA | +0.069 nA (ff_hot, sample 4), −0.067 nA at least | extracted ladder |
 | rise_cold, 10 to 90 % | 200 ns | 130.8 ns (ss_cold) | extracted ladder |
 | vref_at_fast, VREF error at every fall of FAST | ±1 mV | −0.826 mV (ss_hot), +0.559 mV at most | extracted ladder |
 | wake_mismatch, 8 samples at ff_cold, top code | 2 µs | 0.478 µs (sample 2) | extracted ladder |
-| model_trim, production trim on the model | 9.7 to 10.3 µs | 9.854 µs (ss_hot), 10.075 µs at most | model |
-| enc_corners, CR-RC 1 µs, 4 pF, trimmed code | 450 e- | 434.5 e- (ff_hot), 344.4 e- at least | `.noise` on the extracted ladder |
+| model_trim, production trim on the model | 9.7 to 10.3 µs | 10.068 µs (ss_cold), 9.988 µs at least | model |
+| enc_corners, CR-RC 1 µs, 4 pF, trimmed code | 450 e- | 425.7 e- (ff_hot), 344.4 e- at least | `.noise` on the extracted ladder |
 | enc_mismatch, 8 samples at ss_hot, each at its own code | 450 e- | 429.1 e- (sample 7), 427.4 e- at least | `.noise` on the extracted ladder |
 | headroom, smallest vds − vdsat of the amplifier's signal path | at least 30 mV | 2.2 mV (ff_hot, XM8), missed | extracted ladder |
 | classab_iq, output quiescent current within 35 % of 50.7 µA at tt | 33.0 to 68.5 µA | 71.6 µA (ff_hot), 32.4 µA (ss_cold), missed | extracted ladder |
@@ -76,7 +77,7 @@ The figures below are the worst over the corners that each row names, from `sign
 | ladder_noise, against the closed form (stretch) | 15 % | 1.67 % (tt) | extracted ladder |
 | enc_stretch (stretch) | 350 e- | 425.3 e- (ss_hot), missed | `.noise` on the extracted ladder |
 
-The rows from decay_large_pulse to canceller_margin are the project's own. The untrimmed decay constant spans 6.58 to 13.82 µs over the corners at 27 C, and the trimmed one drifts by −13.9 % to +7.3 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
+The rows from decay_large_pulse to canceller_margin are the project's own. The untrimmed decay constant spans 6.54 to 13.62 µs over the corners at 27 C, and the trimmed one drifts by −12.8 % to +6.4 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
 
 The supply current is 605.6 µA at tt and 668.5 µA at ff_hot, where the supply power is 0.882 mW (op bench of the same run). That is not a row: the active_power row judges tt.
 
@@ -92,13 +93,13 @@ When READY rises, OUT is still 0.1 to 3.3 mV from its final value in the same ru
 
 ## Curves
 
-The curves below come from runs on the sources of commit 230bdec on 2026-12-24, the commit of the sign-off run above.
+The curves below come from runs on the sources of commit 230bdec on 2026-12-24, the commit of the sign-off run above, except the charge response, the decay constant against the code and the trim over mismatch, which come from runs on commit 1ac26e9 with the decay measurement of today.
 
 ### Charge response
 
 ![Charge response at tt](response_tt.png)
 
-OUT after a 1 V falling step into TEST (20 fC) at tt and the nominal code, with the fitted decay. From `make datasheet-runs` (`signoff sim signoff/fulrest.toml decay --corner tt`), extracted ladder.
+OUT after a 1 V falling step into TEST (20 fC) at tt and the nominal code, with the tail fitted from 6 to 40 µs after the step and drawn back to the step. From `signoff sim signoff/fulrest.toml decay --corner tt` on commit 1ac26e9 (part of `make datasheet-runs`), extracted ladder.
 
 ### Noise
 
@@ -116,7 +117,7 @@ EN rises at 0.5 µs after a long power-down, and again at 12.25 µs after 50 ns 
 
 ![Decay constant against the code at tt](tau_code.png)
 
-The decay constant of the model at every code at tt, with the ladder's first-order expression from the same parameters. The two agree up to 47 units. Above that the model rises faster than the expression, because the line's own delay adds to the decay once the line is long. From `make trim-mismatch`.
+The decay constant of the model at every code at tt, as the trim measures it, with the ladder's first-order expression from the same parameters. The expression reads 0.3 to 0.8 % high in RANGE 0, 1.3 to 1.5 % in RANGE 1, 3.8 to 4.4 % in RANGE 2 and 3.1 to 3.5 % in RANGE 3. Both fall from 47 to 48 units, where the bypassed RANGE0 and TRIM sections leave their capacitance two thirds along the line. From `make trim-mismatch` on commit 1ac26e9.
 
 ### Trim over mismatch
 

@@ -1,6 +1,6 @@
 # Records on the channel model
 
-These records run on the Verilog-A model of the channel (`model/fulrest.va`), outside CI, with `records/model.toml`. Each run first takes the model's parameters from the block benches at its corner, on the amplifier and the bias network from their schematics and on the feedback network as extracted from its layout. The runs below were made on 2026-12-24 on the sources of commit 230bdec.
+These records run on the Verilog-A model of the channel (`model/fulrest.va`), outside CI, with `records/model.toml`. Each run first takes the model's parameters from the block benches at its corner, on the amplifier and the bias network from their schematics and on the feedback network as extracted from its layout. The runs below were made on 2026-12-24 on the sources of commit 230bdec, except the trim over mismatch, which was run again on commit 1ac26e9 once the trim measured the decay's tail.
 
 ## Parameters at tt
 
@@ -44,10 +44,10 @@ A 100 fC pulse on the tail of another is reproduced within 0.006 %. A second 0.7
 | Figure | Value |
 |---|---|
 | Dies trimmed | 200 of 200 |
-| Decay constant at the nominal code | mean 9.910 µs, sigma 8.94 % |
-| Trimmed decay constant | 9.852 to 10.129 µs, mean 9.993 µs, sigma 0.741 % |
-| Worst trimmed error against 10 µs | −1.48 % (limits ±3 %) |
-| Codes chosen | RANGE 1 on 189 dies, RANGE 2 on 10, RANGE 0 on 1 |
+| Decay constant at the nominal code | mean 9.826 µs, sigma 8.75 % |
+| Trimmed decay constant | 9.862 to 10.135 µs, mean 10.000 µs, sigma 0.717 % |
+| Worst trimmed error against 10 µs | −1.39 % (limits ±3 %) |
+| Codes chosen | RANGE 1 on 175 dies, RANGE 2 on 23, RANGE 0 on 2 |
 
 Two earlier runs of this record missed. With the first model, whose capacitances came from the admittance at 100 Hz alone, the trimmed decay reached −8.97 %, because that model's line was too slow in RANGE 2 and 3. With the model fitted over 1 to 100 kHz but the earlier trim procedure, which corrected once, 17 dies ended between 9.44 and 9.63 µs (worst −5.61 %). Both faults and their fixes are in `doc/failures.md`.
 
