@@ -25,7 +25,7 @@ Xdetector IN 0 detector cdet=4p
 CLOAD OUT 0 2p
 Xhost IBIAS VDD 0 host_mirror
 
-* charge as a 20 ns current pulse leaving IN
+* charge as a 21 ns current pulse with 1 ns edges, leaving IN
 ISIGNAL IN 0 PWL(0 0 0.5u 0 0.501u {charge/21n} 0.521u {charge/21n} 0.522u 0)
 
 .save v(OUT)

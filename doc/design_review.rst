@@ -476,3 +476,8 @@ named in the README.
      - The fit takes the baseline before the charge and starts 6 us after it,
        past the slow head.
      - ``decay_tail``, ``tests/test_decay.py``
+   * - The ladder-noise and INL figures named no code or pulse, the decay
+       constant was undefined, and no document said EN must start low.
+     - minor
+     - The documents name each, and the EN rows require EN low at power-up.
+     - README, datasheet

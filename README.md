@@ -88,7 +88,7 @@ The supply power at ff_hot is 0.882 mW (668.5 µA at 1.32 V); the `active_power`
 | OUT | output | Baseline about 0.25 V, positive steps up to 0.7 V into 2 pF, 1 mV/fC |
 | TEST | input | Test charge through CINJ (a 0.5 V step gives 10 fC) |
 | IBIAS | input | 5 µA drawn out of the pin by the host's NMOS mirror. The pin is opened in power-down |
-| EN | input | High for active, low for power-down and an asynchronous reset of the sequencer |
+| EN | input | High for active, low for power-down and an asynchronous reset of the sequencer. Hold EN low until VDD is within its range, because the sequencer has no power-on reset |
 | CLK | input | 20 MHz wake-up clock. It may run in power-down and may stop once READY is high |
 | READY | output | High once the baseline has settled |
 | TRIM[3:0] | input | Fine decay trim, one rhigh unit a step, code 8 nominal |
@@ -118,10 +118,10 @@ Figures from `signoff run signoff/fulrest_fbnet.toml` on commit 230bdec (verdict
 | DRC, kit deck | 0 errors |
 | LVS | matched |
 | Extracted wiring capacitance | 1042 fF in all |
-| Ladder noise against the closed form at tt, extracted | 1.67 % (at most 15 %) |
+| Ladder noise against the closed form at tt and the top code, extracted | 1.67 % (at most 15 %) |
 | Planted layout fault (a dummy tie that reaches one strip too far) | caught by LVS |
 
-The thick-oxide gates of the RANGE1 sections and their charge dummies hang their gate capacitance on every eighth node of the line, so the line is less uniform than the closed form assumes. With 16 µm gates and 6.75 µm dummies the ladder's error against the closed form was 14.1 %. The gates are now 2.5 µm with 1.25 µm dummies, and the error is 1.67 %.
+The thick-oxide gates of the RANGE1 sections and their charge dummies hang their gate capacitance on every eighth node of the line, so the line is less uniform than the closed form assumes. With 16 µm gates and 6.75 µm dummies the ladder's error against the closed form was 14.1 %. The gates are now 2.5 µm with 1.25 µm dummies, and the error is 1.67 %. Both figures come from the ladder bench at the top code, where every unit is in circuit. At lower codes the bypassed sections leave their capacitance on the shorted nodes, so the line is not uniform, and the error exceeds the 15 % stretch goal.
 
 ## Wake-up
 

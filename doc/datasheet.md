@@ -11,7 +11,7 @@ Fulrest is a charge-sensitive preamplifier hard macro in IHP SG13G2 for a batter
 | OUT | output | Baseline about 0.25 V, positive steps up to 0.7 V into 2 pF |
 | TEST | input | Test charge through CINJ of 20 fF (a falling step of 0.5 V gives 10 fC) |
 | IBIAS | input | 5 µA drawn out of the pin by your NMOS mirror. The pin is opened in power-down |
-| EN | input | High for active, low for power-down and an asynchronous reset of the sequencer |
+| EN | input | High for active, low for power-down and an asynchronous reset of the sequencer. Hold EN low until VDD is within its range, because the sequencer has no power-on reset |
 | CLK | input | 20 MHz wake-up clock. It may run in power-down and may stop once READY is high |
 | READY | output | High once the baseline has settled |
 | TRIM[3:0] | input | Fine decay trim, one rhigh unit a step |
@@ -33,7 +33,7 @@ Fulrest is a charge-sensitive preamplifier hard macro in IHP SG13G2 for a batter
 
 Raise EN to wake the macro. The bias starts at once, and the sequencer counts CLK edges. It holds FAST high for 24 cycles and RST for 26 cycles, and raises READY after 36 cycles (1.8 µs at 20 MHz). While FAST is high the bias filters are bypassed and the NMOS half of every bypass gate of the ladder is closed, so that a power-down of any length restarts the same window. Once READY is high the sequencer's clock is gated off, and you may stop CLK. Lower EN to power the macro down. The keeper then holds VREF, OUT and, through the reset switch, IN and the ladder near 0.25 V, so the next wake-up starts from a charged line.
 
-The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant depends on the sheet resistance of rhigh, so every die must be trimmed once in production. `fulrest.trim` does this with the test charge. It sets a code, drives a 1 V falling step into TEST, takes OUT's level over the microsecond before the step as the baseline, fits one exponential to OUT from 6 to 40 µs after the step, computes the code that gives 10 µs from the ladder's expression, and corrects the code from each new measurement until a code comes round again. Each range is corrected by its own measurement, because the expression is first order in the line's capacitance. On the model at tt it reads 0.3 to 1.6 % high in RANGE 0 and 1 and 3.1 to 4.4 % high in RANGE 2 and 3. A die needs three measurements in most cases and never more than six. If no code reaches 10 µs, the procedure refuses the die. The trim bench then prints a decay of 0 µs, which fails decay_trimmed, and names the nearer end of the range in a note.
+The feedback resistance is N = 16 + 16·RANGE + TRIM units. The decay constant is the time constant of OUT's exponential tail, which a pole-zero network after the macro must cancel. The first microseconds after a charge fall more slowly, because the ladder's own capacitance must charge before the line's current reaches IN, and the more so at the long codes. The time from the peak to 1/e of the peak is therefore longer than the decay constant. The decay constant depends on the sheet resistance of rhigh, so every die must be trimmed once in production. `fulrest.trim` does this with the test charge. It sets a code, drives a 1 V falling step into TEST, takes OUT's level over the microsecond before the step as the baseline, fits one exponential to OUT from 6 to 40 µs after the step, computes the code that gives 10 µs from the ladder's expression, and corrects the code from each new measurement until a code comes round again. Each range is corrected by its own measurement, because the expression is first order in the line's capacitance. On the model at tt it reads 0.3 to 1.6 % high in RANGE 0 and 1 and 3.1 to 4.4 % high in RANGE 2 and 3. A die needs two or three measurements in most cases and never more than six. If no code reaches 10 µs, the procedure refuses the die. The trim bench then prints a decay of 0 µs, which fails decay_trimmed, and names the nearer end of the range in a note.
 
 ## Performance
 
@@ -44,7 +44,7 @@ The figures below are the worst over the corners that each row names, from `sign
 | decay_trimmed, after the trim procedure at 27 C | 9.7 to 10.3 µs | 10.155 µs (ss_hot, 1.08 V), 9.973 µs at least | extracted ladder |
 | decay_trimmed_mismatch, 8 samples at tt | 9.7 to 10.3 µs | 10.123 µs (sample 4), 9.879 µs at least | extracted ladder |
 | enc, CR-RC 1 µs, 4 pF | 450 e- | 425.3 e- (ss_hot) | `.noise` on the extracted ladder |
-| inl over a 0.7 V step | 1 % | 0.015 % (ss_cold) | extracted ladder |
+| inl over a 0.7 V step, each charge a 21 ns current pulse (1 ns edges), nominal code | 1 % | 0.015 % (ss_cold) | extracted ladder |
 | rise, 10 to 90 % | 200 ns | 147.0 ns (ss_hot) | extracted ladder |
 | wake, EN to within 5 mV of final | 2 µs | 0.955 µs (ss_hot) | extracted ladder |
 | pd_current, CLK running | 3 µA | 2.66 µA (ff_hot) | extracted ladder |
@@ -74,10 +74,10 @@ The figures below are the worst over the corners that each row names, from `sign
 | classab_iq, output quiescent current within 35 % of 50.7 µA at tt | 33.0 to 68.5 µA | 71.6 µA (ff_hot), 32.4 µA (ss_cold), missed | extracted ladder |
 | canceller_error, drive's error on Cf from RST's fall to 2 µs | ±0.3 mV | −0.026 mV (ff_cold), +0.022 mV at most | extracted ladder |
 | canceller_margin, loop after FAST falls | at least 60° | 64.0° (ff_hot) | extracted ladder |
-| ladder_noise, against the closed form (stretch) | 15 % | 1.67 % (tt) | extracted ladder |
+| ladder_noise, against the closed form at the top code (stretch) | 15 % | 1.67 % (tt) | extracted ladder |
 | enc_stretch (stretch) | 350 e- | 425.3 e- (ss_hot), missed | `.noise` on the extracted ladder |
 
-The rows from decay_large_pulse to canceller_margin are the project's own. The untrimmed decay constant spans 6.54 to 13.62 µs over the corners at 27 C, and the trimmed one drifts by −12.8 % to +6.4 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
+The rows from decay_large_pulse to canceller_margin are the project's own. A detector charge faster than the inl row's 21 ns pulse swings IN further before the loop answers, and can give a larger INL. The untrimmed decay constant spans 6.54 to 13.62 µs over the corners at 27 C, and the trimmed one drifts by −12.8 % to +6.4 % from 27 C to the corners' temperatures. You should trim at the temperature at which you will run, or expect that drift.
 
 The supply current is 605.6 µA at tt and 668.5 µA at ff_hot, where the supply power is 0.882 mW (op bench of the same run). That is not a row: the active_power row judges tt.
 
@@ -105,7 +105,7 @@ OUT after a 1 V falling step into TEST (20 fC) at tt and the nominal code, with 
 
 ![Ladder noise and ENC breakdown at ss_hot](noise_ss_hot.png)
 
-On the left, the current noise of the extracted ladder at IN against the closed form of a uniform RC line, from `signoff sim signoff/fulrest.toml ladder --corner ss_hot` (1.62 % worst error from 1 kHz to 1 MHz). The ladder is white below 1/(πRC) and rises above it. On the right, the ENC of each device group at ss_hot at the trimmed code (RANGE 0 TRIM 13), from `make model-noise` (`signoff sim records/model.toml noise --corner ss_hot`), which runs the enc bench's computation on the extracted ladder and adds 34.0 e- of shot noise from the detector's leakage.
+On the left, the current noise of the extracted ladder at IN against the closed form of a uniform RC line, from `signoff sim signoff/fulrest.toml ladder --corner ss_hot` at the top code, where every unit is in circuit and the line is uniform (1.62 % worst error from 1 kHz to 1 MHz). At lower codes the bypassed sections make the line non-uniform, and the error exceeds the 15 % stretch goal. The ladder is white below 1/(πRC) and rises above it. On the right, the ENC of each device group at ss_hot at the trimmed code (RANGE 0 TRIM 13), from `make model-noise` (`signoff sim records/model.toml noise --corner ss_hot`), which runs the enc bench's computation on the extracted ladder and adds 34.0 e- of shot noise from the detector's leakage.
 
 ### Wake-up
 
