@@ -53,14 +53,22 @@ def progress(line):
     print(line, flush=True)
 
 
-def trim_measurement(setting):
-    """Print the trim's conditions and return its decay measurement at the trim temperature."""
+def trim_measurement(setting, responses):
+    """Print the trim's conditions and return its decay measurement at the trim temperature.
+
+    Each code's response is kept in responses.
+    """
     progress(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C")
-    return lambda code: measure_decay(setting, code, TRIM_TEMP)
+
+    def measure(code):
+        responses[code] = decay_response(setting, code, TRIM_TEMP)
+        return decay_after(*responses[code], STEP_TIME).tau
+
+    return measure
 
 
 def trimmed(setting):
-    return trim(trim_measurement(setting), report=progress)
+    return trim(trim_measurement(setting, {}), report=progress)
 
 
 def report_trim(measure, tail_at=None):
@@ -87,14 +95,8 @@ def report_trim(measure, tail_at=None):
 
 
 def run_trim(setting):
-    progress(f"trim: corner {setting.corner}, {setting.vdd:g} V, trimmed at {TRIM_TEMP:g} C")
-    waveforms = {}
-
-    def measure(code):
-        waveforms[code] = decay_response(setting, code, TRIM_TEMP)
-        return decay_after(*waveforms[code], STEP_TIME).tau
-
-    report_trim(measure, lambda code: tail_time_constant(*waveforms[code], STEP_TIME))
+    responses = {}
+    report_trim(trim_measurement(setting, responses), lambda code: tail_time_constant(*responses[code], STEP_TIME))
 
 
 def run_model_trim(setting):

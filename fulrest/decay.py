@@ -31,20 +31,24 @@ def _amplitude_fit(time, distance, tau):
     return amplitude, float(np.mean((distance - amplitude * shape) ** 2))
 
 
-def fit_decay(time, value, start, stop, baseline, polarity=1):
-    """Fit baseline + amplitude * exp(-(t - start) / tau) to the samples between start and stop, with the baseline given.
-
-    polarity is the expected sign of the amplitude. A pulse of the other sign is refused.
-    """
+def _resampled(time, value, start, stop):
+    """The samples between start and stop on an even grid, so that the simulator's dense steps carry no extra weight."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 4:
         raise WaveformError("a decay fit needs matching time and value arrays")
     if not (time[0] <= start < stop <= time[-1]):
         raise WaveformError(f"fit window {start:g} to {stop:g} s is outside the waveform {time[0]:g} to {time[-1]:g} s")
-
-    # resample evenly, so that the simulator's dense steps carry no extra weight
     grid = np.linspace(start, stop, GRID_POINTS)
-    distance = np.interp(grid, time, value) - baseline
+    return grid, np.interp(grid, time, value)
+
+
+def fit_decay(time, value, start, stop, baseline, polarity=1):
+    """Fit baseline + amplitude * exp(-(t - start) / tau) to the samples between start and stop, with the baseline given.
+
+    polarity is the expected sign of the amplitude. A pulse of the other sign is refused.
+    """
+    grid, sampled = _resampled(time, value, start, stop)
+    distance = sampled - baseline
     local = grid - start
     span = stop - start
 
@@ -92,15 +96,8 @@ def tail_time_constant(time, value, step, start=TAIL_START, stop=TAIL_STOP, base
 
     A straight line is fitted to the log of OUT's distance from the baseline, each sample weighted by that distance.
     """
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 4:
-        raise WaveformError("a tail needs matching time and value arrays")
-    if not (time[0] <= step + start < step + stop <= time[-1]):
-        raise WaveformError(f"tail window {start:g} to {stop:g} s after the step is outside the waveform")
-    baseline = baseline_before(time, value, step, baseline_span)
-
-    grid = np.linspace(step + start, step + stop, GRID_POINTS)
-    distance = polarity * (np.interp(grid, time, value) - baseline)
+    grid, sampled = _resampled(time, value, step + start, step + stop)
+    distance = polarity * (sampled - baseline_before(time, value, step, baseline_span))
     if np.any(distance <= 0):
         raise WaveformError("the tail reaches the baseline or has the wrong sign")
     slope, _ = np.polyfit(grid - step, np.log(distance), 1, w=distance)
