@@ -155,3 +155,7 @@ Attempt 2 is kept. The stack does not close at 1.08 V because the output pair's 
 At the long codes the ladder's own capacitance holds OUT nearly flat for the first microseconds after a charge. Its local time constant was 42 µs 1 µs after the test charge and 10.4 µs at 4 µs, at ff with bcs passives, 27 C and RANGE 2 TRIM 14, and only then did OUT follow one exponential of 9.20 µs. The trim's fit, one exponential with a free baseline from 1 to 40 µs, set its baseline about 0.25 mV low and read that code as 10.03 µs, so the trim chose it at every supply. Fitted from 1, 2, 3, 5 and 10 µs, the same waveform gave 10.03, 9.65, 9.45, 9.28 and 9.20 µs. The row `decay_trimmed` printed the same fit that the trim minimises and passed. A project row, `decay_tail`, now reads the tail from 8 to 40 µs against the baseline before the charge, and it missed at ff_hot with 9.204 µs (`signoff sim signoff/fulrest.toml trim --corner tt,ss_hot,ff_hot --at temp=27`, commit 7f5bcb8). The fit now takes its baseline from the microsecond before the charge and starts 6 µs after it. The trim then chooses RANGE 3 TRIM 2 at ff_hot, whose tail is 9.963 µs.
 
 The first run with the new fit showed a second fault in the bench. On mismatch sample 8 at ff_hot, the operating point of RANGE 3 TRIM 2 needed true gmin stepping under KLU and left the canceller's slow loop off its balance. OUT then drifted by about 20 µV/µs before the charge, and the fit read 10.77 µs against 10.02 µs with the sparse solver, so the trim settled on RANGE 3 TRIM 0 at 9.727 µs. A tighter reltol of 1e-5 removed the drift there but started OUT at 0.49 V at tt. The transistor benches now read OUT less a second run without the charge, which starts from the same operating point and drifts alike. With both changes the eight samples trim to 10.014 to 10.043 µs at ff_hot.
+
+## Layout build lost to a parallel KLayout run
+
+The sign-off's fault runs build two patched copies with `make layout` at the same time. The kit's PyCell library writes each preprocessed cell to `bondpad_code_pre.py` and the like in Python's temporary folder, loads it and removes it, so one KLayout run removed the other's copy before it was loaded and the build stopped with FileNotFoundError (`.ci/run` on commit caa402b, fault unit_length_slip_model). Two checkouts building side by side reproduced it once in 30 paired builds. The Makefile now gives each checkout's KLayout its own temporary folder, build/tmp; 60 paired builds after the change all passed.
