@@ -7,9 +7,10 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 SEQ_BUILD := build/seq
 SEQ_PORTS := CLK EN PD_N RST FAST READY
 JOBS ?= 8
-# The kit's PyCell library writes each preprocessed cell to $$TMPDIR/<cell>_pre.py
-# and removes it after loading, so two KLayout runs that share /tmp can remove
-# each other's copy; each checkout gives KLayout a temporary folder of its own.
+# The kit's PyCell library writes each preprocessed cell to <cell>_pre.py in
+# Python's temporary folder and removes it after loading, so two KLayout runs
+# that share /tmp can remove each other's copy; each checkout gives KLayout a
+# temporary folder of its own.
 KLAYOUT_TMP := $(CURDIR)/build/tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
